@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIG := signoff/qtank.toml
+
+.PHONY: all setup build calibrated check test signoff clean
+
+all: build
+
+include mk/rtl.mk
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build: rtl
+
+calibrated: setup build
+	signoff sim $(CONFIG) calibrated --corner tt
+
+test: setup build
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory logic-bench logic-reset
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+.subckt qtank_detector outp outn det thr quench ib vdd vss
+
+* bias mirror, 2 uA per unit
+Xdiode ib ib vss vss sg13_lv_nmos w=5u l=4u ng=10 $ 20 uA from ib, ten units
+
+* envelope followers
+Xfollower_p vdd outp det vss sg13_lv_nmos w=4u l=0.3u ng=2 $ weak inversion at 1 uA, 6 fF on the tank
+Xfollower_n vdd outn det vss sg13_lv_nmos w=4u l=0.3u ng=2
+Xhold det vss cap_cmim w=14u l=14u $ 0.3 pF, about 5 ns to follow a falling envelope
+Xsink det ib vss vss sg13_lv_nmos w=0.5u l=4u ng=1 $ 2 uA, one unit
+
+* Quench pulls det down with a mirrored 10 uA, not a bare switch to vss, because
+* followers with their sources at vss would draw milliamps from the tanks.
+Xquench det quench discharge vss sg13_lv_nmos w=1u l=0.13u
+Xdischarge discharge ib vss vss sg13_lv_nmos w=2.5u l=4u ng=5 $ 10 uA, only while quench is high
+
+* replica at the tank level
+Xreplica_p vdd vdd replica vss sg13_lv_nmos w=4u l=0.3u ng=2
+Xreplica_n vdd vdd replica vss sg13_lv_nmos w=4u l=0.3u ng=2
+Xreplica_sink replica ib vss vss sg13_lv_nmos w=1.5u l=4u ng=3 $ 6 uA, replica 2 uA plus offset 4 uA
+
+* threshold offset
+Xoffset_feed offset_gate ib vss vss sg13_lv_nmos w=1u l=4u ng=2 $ 4 uA
+Xoffset_diode offset_gate offset_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+Xoffset_source thr offset_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+Xoffset thr replica vss rppd w=0.5u l=4u $ 2.1 kohm, 8.6 mV at 4 uA: trips near 37 mV of tank swing
+Xthreshold_cap thr vss cap_cmim w=14u l=14u $ same as the hold cap, so kickback is balanced
+
+.ends qtank_detector

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, working concrete cases by hand. The table keeps
+each failing case that held, its severity, the fix, and the test or run that
+covers it. Status is as of the last committed run, whose name is given in
+the results table of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - With a pmos transconductor and the secondary written from the drain
+       to vss, Re(Zin) at 2.4 GHz rises with gm and no code oscillates.
+     - high
+     - The secondary is written from vss to the drain in the coupling card
+       (circuit qtank_xfmr).
+     - Row tank_re_zin_falls (bench tank) and the planted fault
+       secondary_reversed, which must fail gain_typ. Met at tt.
+   * - R2
+     - The trial code reached the transconductor gate through a slow
+       filter, so the search landed 3 to 7 codes high.
+     - high
+     - The DAC feeds the transconductor sources and the gates sit at a fixed
+       bias. Each trial takes four clocks: code with the quench, gm on a
+       clock later, the kick at the next rising edge, the strobe two clocks
+       after the kick, the next quench half a clock after the strobe.
+     - calibrated.valid (lowest oscillating trial within one code of the AC
+       zero-damping code) and the logic bench, which checks the sequence
+       clock by clock.
+   * - R3
+     - Code 0 did not quench a grown oscillation.
+     - high
+     - Quench turns every DAC source off, the base too, by pulling each
+       mirror gate to vdd, and discharges the detector.
+     - calibrated.valid at every corner, and the logic bench's check that a
+       quench precedes every trial and the final code.
+   * - R4
+     - The DAC could not hold the threshold codes within the margin window
+       over corners.
+     - high
+     - Base and step chosen from the dac bench at the five corners
+       (doc/dac_sweep.rst).
+     - Row dac_threshold_code, 8 to 28 at every corner.
+   * - R5
+     - 45 fF per band step gave a 25.9 MHz step at the fast corner.
+     - medium
+     - 3.8 um2 of varicap per step, about 38 fF after the control bypass.
+     - band_step at every corner.
+   * - R6
+     - The common mode oscillates first and the rows are differential, so
+       the differential bandwidth sits above the back-off.
+     - high
+     - The calibrated bench prints the zero-damping codes of both modes, and
+       the margin is chosen from both.
+     - gain and bandwidth at every corner.
+   * - R7
+     - A common-mode oscillation cancels in v(outp) - v(outn), so an
+       oscillating IP passed the differential rows.
+     - medium
+     - valid also needs the AC agreement and no sustained swing of either
+       tank against vdd, or of the difference, in the idle window.
+     - calibrated.valid and the planted fault no_back_off, which must fail
+       cal_valid_typ.
+   * - R8
+     - The CI time did not close with separate benches repeating the
+       calibration.
+     - medium
+     - One calibrated bench per corner and sample does calibration, power,
+       ring-down, AC and noise.
+     - CPU time of one calibrated run and of the whole CI run in the README.
+   * - R9
+     - A damping fitted from separate blocks could not hold the model to
+       1.5 dB.
+     - medium
+     - The net damping per code comes from an AC run of the assembled tank.
+     - model_agreement at tt. The model is not built yet (listed in
+       signoff/pending).
+
+Second review
+-------------
+
+Three further cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - S1
+     - RF present during calibration is amplified by the input pair while a
+       trial is judged, and a -30 dBm carrier reads as oscillation, which
+       spoils the code.
+     - high
+     - Not built yet. The intended fix shorts the two input gates through an
+       on-chip switch until done, which keeps the common-mode kick, with a
+       calibration run that has a -30 dBm carrier from time zero.
+     - Still open, listed in signoff/pending (cal_with_carrier).
+   * - S2
+     - Start may rise before the filtered biases have settled, so the
+       early trials read low and the final code oscillates.
+     - high
+     - Not built yet. The datasheet must give a minimum time from valid vdd
+       and iref to the rise of start, shown by a run that ramps the supply
+       from zero and waits only that long.
+     - Still open, listed in signoff/pending (supply_ramp_start).
+   * - S3
+     - No bench puts the extracted core into the calibrated gain run, so
+       the gain row judges the schematic.
+     - high
+     - The calibrated bench is to include the extracted input pair and
+       transconductor netlists in place of the schematics and fail if
+       either is missing, once the core is drawn.
+     - Not built yet: the gain row stands in signoff/pending until the
+       drawn core exists.
