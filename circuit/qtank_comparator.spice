@@ -2,8 +2,8 @@
 
 * strongarm latch
 Xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u
-Xinput_p stage_p inp tail vss sg13_lv_nmos w=4u l=0.5u ng=2 $ long and wide for low offset
-Xinput_m stage_m inm tail vss sg13_lv_nmos w=4u l=0.5u ng=2
+Xinput_p stage_p inp tail vss sg13_lv_nmos w=8u l=1u ng=4 $ 8 um2 of gate, four times the first cut, for offset
+Xinput_m stage_m inm tail vss sg13_lv_nmos w=8u l=1u ng=4
 Xcross_np latch_p latch_m stage_p vss sg13_lv_nmos w=1u l=0.13u
 Xcross_nm latch_m latch_p stage_m vss sg13_lv_nmos w=1u l=0.13u
 Xcross_pp latch_p latch_m vdd vdd sg13_lv_pmos w=2u l=0.13u

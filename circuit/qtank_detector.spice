@@ -4,8 +4,8 @@
 Xdiode ib ib vss vss sg13_lv_nmos w=5u l=4u ng=10 $ 20 uA from ib, ten units
 
 * envelope followers
-Xfollower_p vdd outp det vss sg13_lv_nmos w=4u l=0.3u ng=2 $ weak inversion at 1 uA, 6 fF on the tank
-Xfollower_n vdd outn det vss sg13_lv_nmos w=4u l=0.3u ng=2
+Xfollower_p vdd outp det vss sg13_lv_nmos w=4u l=1u ng=2 $ weak inversion at 1 uA, long for matching to the replica
+Xfollower_n vdd outn det vss sg13_lv_nmos w=4u l=1u ng=2
 Xhold det vss cap_cmim w=14u l=14u $ 0.3 pF, about 5 ns to follow a falling envelope
 Xsink det ib vss vss sg13_lv_nmos w=0.5u l=4u ng=1 $ 2 uA, one unit
 
@@ -15,8 +15,14 @@ Xquench det quench discharge vss sg13_lv_nmos w=1u l=0.13u
 Xdischarge discharge ib vss vss sg13_lv_nmos w=2.5u l=4u ng=5 $ 10 uA, only while quench is high
 
 * replica at the tank level
-Xreplica_p vdd vdd replica vss sg13_lv_nmos w=4u l=0.3u ng=2
-Xreplica_n vdd vdd replica vss sg13_lv_nmos w=4u l=0.3u ng=2
+* Its gates take the tanks' filtered average rather than vdd, because the
+* coil resistance holds each tank 7 to 10 mV below vdd, which would add that
+* much to the threshold.
+Xaverage_p outp average vss rhigh w=0.5u l=29.4u b=0 $ 80 kohm, 0.01 mS on each tank
+Xaverage_n outn average vss rhigh w=0.5u l=29.4u b=0
+Xaverage_cap average vdd cap_cmim w=26u l=26u $ 1 pF, 40 ns against the carrier
+Xreplica_p vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_n vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
 Xreplica_sink replica ib vss vss sg13_lv_nmos w=1.5u l=4u ng=3 $ 6 uA, replica 2 uA plus offset 4 uA
 
 * threshold offset

@@ -281,7 +281,7 @@ def two_tone(corner):
     damping, chosen = band_choice(corner)
     window = 400e-9
     settle = 100e-9
-    levels = [-40.0, -35.0]
+    levels = [-50.0, -45.0]
     tones = [2.395e9, 2.405e9]
     products = [2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]
     schedule = decks.Schedule(tail=len(levels) * (settle + window))

@@ -1,0 +1,103 @@
+elevated-q-tank
+===============
+
+elevated-q-tank is a 2.4 GHz differential band-pass gain stage on IHP SG13G2,
+built from sg13_lv devices on a 1.2 V supply that it shares with logic. A
+common-source input pair drives two tanks. Each tank is the primary of a
+transformer with a switched varicap bank across it, and a cascode pmos
+transconductor drives the secondary so that the mutual inductance cancels most
+of the coil loss (the transformer based active inductance of Scandurra and
+Ciofi, "Design of transformer based CMOS active inductances", Section 2). At
+start-up a successive-approximation loop finds the lowest transconductor code
+at which the tanks oscillate and backs off by a fixed margin of 5 codes, which
+leaves a high but stable Q.
+
+```
+            vdd                 vdd                          vdd
+             |                   |                            |
+  inp -||- M1 ------+------ outp --- L1 ====k 0.8==== L2 ... gm DAC -> pmos source (bypassed)
+  inn -||- M2 ----+-|------ outn     |                |       pmos gate <-||- outp
+             |    | |                varicaps          +---- cascode drain
+        tail + kick |                (band[3:0])      vss
+                    +-> follower envelope detector -> StrongARM -> calibration logic
+                                              logic -> code[4:0], quench, kick, strobe
+```
+
+Results at typical
+------------------
+
+Typical corner (tt, 1.2 V, 27 C), schematic with estimated wire loads, the
+logic in the loop through ngspice's d_cosim. Gain is the differential voltage
+gain from the input pins to the output pins with the bench's load (100 fF on
+each output and 5 kohm across them).
+
+The figures come from `signoff sim signoff/qtank.toml calibrated --corner tt`
+run on 2026-12-23 at 21:36 UTC on the tree of the commit that added this
+table; that run also ran the three fixed-seed mismatch samples.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Gain at 2.4 GHz after calibration | 17.4 dB | at least 12 dB |
+| Peak gain | 17.5 dB at 2406.9 MHz | |
+| -3 dB bandwidth | 131 MHz | 60 to 300 MHz |
+| Noise figure at 2.4 GHz, estimated from .noise | 5.5 dB | at most 9 dB |
+| Supply power after calibration | 6.58 mW | at most 11 mW |
+| Clocks from start to done | 25 | at most 32 |
+| Calibration valid | yes, code 14 at band 9 | |
+| Zero-damping code, common and differential mode (AC) | 18.4, 27.3 | |
+| Ring-down residual, 150 to 350 ns after the burst | below 0.01 uV (nominal), 0.16 to 0.41 mV (three mismatch samples) | at most 1 mV |
+| CPU time of one calibrated run | 561 s for the 2.3 us transient, about 70 s more for the AC and noise runs | |
+
+Other benches at tt on the same day: sidebands of -38.3 dBc under the supply
+tone (`signoff sim ... supply_tone --corner tt`), a largest band step of
+17.7 MHz over 2280.7 to 2512.6 MHz (`... band --corner tt`), and 18.8 dB at
+2.3 GHz and 17.6 dB at 2.5 GHz through the band codes (`... band_edges
+--corner tt`). The CPU time of the whole CI run is given below once measured.
+
+Every figure at every corner, and what is still unmet, is in the table that
+`signoff run` prints; signoff/pending lists each unmet row and each part not
+built yet.
+
+Ports
+-----
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | in | RF from a 100 ohm differential source, AC-coupled on chip |
+| outp, outn | out | RF into the next stage, DC at vdd |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | in | 50 uA reference current into the IP |
+| clk | in | 20 MHz calibration clock |
+| start | in | low holds the logic in reset, quenched at code 0; a rise starts one calibration |
+| band[3:0] | in | varicap band code; a higher code gives a higher frequency |
+| code[4:0] | out | calibrated gain code, held while start is high |
+| done | out | high once the code is final |
+
+Use
+---
+
+These two commands set up the Python packages, build the logic and run on a
+fresh machine with the tools listed below:
+
+```
+make calibrated   # the calibrated bench at typical: band choice, calibration, ring-down, AC, noise
+make check        # what CI runs: pytest, the logic benches, then signoff run whole
+```
+
+Required tools: ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog,
+Python 3.11 with the packages in requirements.txt, the IHP SG13G2 kit under
+PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last
+line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure
+is on the pending list.
+
+Layout
+------
+
+| Path | Contents |
+|---|---|
+| circuit/ | one SPICE subcircuit a block; qtank_analog and qtank are the levels above |
+| rtl/ | the calibration logic and its Icarus benches |
+| qtank/ | bench drivers and measurement code (Python) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests, cases and planted faults |
+| doc/ | the design review table and a note on each design failure |
