@@ -34,7 +34,7 @@ the results table of the README.
        after the kick, the next quench half a clock after the strobe.
      - calibrated.valid (lowest oscillating trial within one code of the AC
        zero-damping code) and the logic bench, which checks the sequence
-       clock by clock.
+       clock by clock. Both met at tt.
    * - R3
      - Code 0 did not quench a grown oscillation.
      - high
@@ -46,9 +46,11 @@ the results table of the README.
      - The DAC could not hold the threshold codes within the margin window
        over corners.
      - high
-     - Base and step chosen from the dac bench at the five corners
-       (doc/dac_sweep.rst).
-     - Row dac_threshold_code, 8 to 28 at every corner.
+     - Base and step are to come from the dac bench at the five corners.
+       The first cut (base of 6 units, steps of 50 uA) misses, as the note
+       on the DAC range records.
+     - Row dac_threshold_code, 8 to 28 at every corner. Still open: beyond
+       31 at ss_hot and 7.7 at ff_cold.
    * - R5
      - 45 fF per band step gave a 25.9 MHz step at the fast corner.
      - medium
