@@ -13,5 +13,5 @@ XBDN done ldone vdd vss sg13g2_buf_1
 
 Xlogic clkb startb osc lc0 lc1 lc2 lc3 lc4 quench kick strobe ldone vdd vss qtank_logic
 Xana inp inn outp outn vdd vss iref band0 band1 band2 band3
-+ lc0 lc1 lc2 lc3 lc4 quench kick strobe osc qtank_analog
++ lc0 lc1 lc2 lc3 lc4 quench kick strobe osc ldone qtank_analog
 .ends

@@ -1,5 +1,5 @@
 .subckt qtank_analog inp inn outp outn vdd vss iref band0 band1 band2 band3
-+ code0 code1 code2 code3 code4 quench kick strobe osc
++ code0 code1 code2 code3 code4 quench kick strobe osc done
 
 * buffers on every bit between logic, pins and analog
 XBB0 b0 band0 vdd vss sg13g2_buf_1
@@ -15,12 +15,13 @@ XBQ q quench vdd vss sg13g2_buf_1
 XBK k kick vdd vss sg13g2_buf_1
 XBS s strobe vdd vss sg13g2_buf_1
 XBO osc verdict vdd vss sg13g2_buf_1
+XBD dn done vdd vss sg13g2_buf_1
 
 * bias
 Xbias iref nbias dacref gbias ibdet iin vdd vss qtank_bias
 
 * input stage
-Xinb inp inn gatep gaten iin vdd vss qtank_input_bias
+Xinb inp inn gatep gaten iin dn vdd vss qtank_input_bias
 Xin outp outn gatep gaten nbias k vdd vss qtank_input_pair
 
 * tanks and loss cancellation

@@ -105,18 +105,27 @@ Three further cases were found by reading the plan and the specification.
        trial is judged, and a -30 dBm carrier reads as oscillation, which
        spoils the code.
      - high
-     - Not built yet. The intended fix shorts the two input gates through an
-       on-chip switch until done, which keeps the common-mode kick, with a
-       calibration run that has a -30 dBm carrier from time zero.
-     - Still open, listed in signoff/pending (cal_with_carrier).
+     - An nmos switch shorts the two input pins until done; the pins sit at
+       vss dc through 20 kohm each, so the switch has the full vdd of vgs
+       (6 ohm, about 25 dB below the source). The gates keep their common
+       bias, so the kick is still common-mode. A first try on the gates
+       failed (note: a gate-side switch does not short the input).
+     - Bench cal_with_carrier (-30 dBm from time zero to done), rows
+       cal_carrier_valid, cal_carrier_gain and cal_carrier_bandwidth at tt;
+       planted fault input_short_dropped. Met at tt in the run named in the
+       README; the other corners wait with the calibrated rows.
    * - S2
      - Start may rise before the filtered biases have settled, so the
        early trials read low and the final code oscillates.
      - high
-     - Not built yet. The datasheet must give a minimum time from valid vdd
-       and iref to the rise of start, shown by a run that ramps the supply
-       from zero and waits only that long.
-     - Still open, listed in signoff/pending (supply_ramp_start).
+     - The ports give a minimum of 500 ns from valid vdd and iref to the
+       rise of start, with clk running. At tt the biases settled well
+       within that: the bench run on a copy with the wait set to 100 ns
+       (signoff sim, bench supply_ramp, tt, 2026-12-24) also gave a valid
+       calibration at code 14 (note: supply ramp bench).
+     - Bench supply_ramp (supply and iref from zero over 100 ns, start
+       500 ns later), row ramp_start_valid at tt. Met at tt in the run named
+       in the README; the other corners wait with the calibrated rows.
    * - S3
      - No bench puts the extracted core into the calibrated gain run, so
        the gain row judges the schematic.

@@ -133,8 +133,8 @@ def band_choice(corner):
     return damping, band
 
 
-def calibrate(corner, band, schedule, rf_lines, tone_vpp=0.0, name="transient"):
-    deck = decks.top_transient_deck(corner, band, schedule, rf_lines, tone_vpp=tone_vpp)
+def calibrate(corner, band, schedule, rf_lines, tone_vpp=0.0, name="transient", ramp=None):
+    deck = decks.top_transient_deck(corner, band, schedule, rf_lines, tone_vpp=tone_vpp, ramp=ramp)
     _, cpu = ngspice.run(deck, corner.folder, name)
     print(f"note: {name} took {cpu:.0f} s of cpu")
     table = read_wrdata(corner.folder / "transient.txt", decks.TRANSIENT_VECTORS)
@@ -214,6 +214,49 @@ def calibrated(corner):
     figure("transient_cpu_s", cpu)
 
 
+def cal_with_carrier(corner):
+    """Calibration with a -30 dBm carrier at 2.4 GHz from time zero to the end
+    of calibration, then the idle checks and AC at the code it found. The
+    carrier stops at done so that the idle check sees a silent input."""
+    damping, band = band_choice(corner)
+    schedule = decks.Schedule(tail=0.0)
+    amplitude = available_dbm_to_emf(CARRIER_DBM) / 2
+    rf = (decks.burst("ep", "emfp", amplitude, decks.TARGET_HZ, 0.0, schedule.done_by),
+          decks.burst("en", "emfn", -amplitude, decks.TARGET_HZ, 0.0, schedule.done_by))
+    t, table, _ = calibrate(corner, band, schedule, rf)
+    calibration = read_calibration(t, table, corner, schedule)
+    print("note: trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
+    code = max(calibration.code, 0)
+    freq, h, _ = final_ac(corner, band, code)
+    peak = measure.peak_and_bandwidth(freq, h)
+    oscillating = idle_oscillation(t, table, schedule, peak.frequency)
+    figure("valid", validity(calibration, damping, oscillating, schedule))
+    figure("code", calibration.code)
+    figure("gain_db", measure.gain_at(freq, h, decks.TARGET_HZ))
+    figure("bw_mhz", peak.bandwidth / 1e6)
+
+
+SUPPLY_RAMP_S = 100e-9
+START_WAIT_S = 500e-9
+
+
+def supply_ramp(corner):
+    """Supply and iref ramp from zero over 100 ns, and start rises the
+    shortest allowed wait after they arrive; then the checks of a calibration."""
+    damping, band = band_choice(corner)
+    schedule = decks.Schedule(tail=0.0, start=SUPPLY_RAMP_S + START_WAIT_S)
+    rf = ("vep emfp 0 dc 0", "ven emfn 0 dc 0")
+    t, table, _ = calibrate(corner, band, schedule, rf, ramp=SUPPLY_RAMP_S)
+    calibration = read_calibration(t, table, corner, schedule)
+    print("note: trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
+    freq, h, _ = final_ac(corner, band, max(calibration.code, 0))
+    peak = measure.peak_and_bandwidth(freq, h)
+    oscillating = idle_oscillation(t, table, schedule, peak.frequency)
+    figure("valid", validity(calibration, damping, oscillating, schedule))
+    figure("code", calibration.code)
+    figure("cycles", calibration.cycles)
+
+
 def band(corner):
     """Peak frequency over the 16 band codes at the operating code."""
     damping = tank.damping_sweep(corner, MIDDLE_BAND)
@@ -242,6 +285,9 @@ def available_dbm_to_emf(dbm):
     """Peak differential EMF of a 100 ohm source with that available power."""
     power = 1e-3 * 10 ** (dbm / 10)
     return np.sqrt(8 * decks.SOURCE_OHM * power)
+
+
+CARRIER_DBM = -30.0
 
 
 def supply_tone(corner):
@@ -306,7 +352,8 @@ def two_tone(corner):
     figure("iip3_dbm", measure.iip3_dbm(levels, fundamental, intermod))
 
 
-BENCHES = {"tank": tank_zin, "dac": dac, "calibrated": calibrated, "band": band,
+BENCHES = {"tank": tank_zin, "dac": dac, "calibrated": calibrated,
+           "cal_with_carrier": cal_with_carrier, "supply_ramp": supply_ramp, "band": band,
            "supply_tone": supply_tone, "band_edges": band_edges, "two_tone": two_tone}
 
 

@@ -15,11 +15,19 @@ def bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
 
 
-def supply(vdd, tone_vpp=0.0, tone_hz=10e6):
+def supply(vdd, tone_vpp=0.0, tone_hz=10e6, ramp=None):
+    """Supply, iref and output load. With ramp (seconds) the supply and iref
+    rise together from zero at time zero, linearly over that time; their dc
+    values are zero too, since ngspice takes the operating point from them."""
+    if tone_vpp and ramp is not None:
+        raise ValueError("a supply tone and a supply ramp are not combined")
     if tone_vpp:
         source = f"vsup vsrc 0 dc {vdd} sin({vdd} {tone_vpp / 2} {tone_hz})"
+    elif ramp is not None:
+        source = f"vsup vsrc 0 dc 0 pwl(0 0 {ramp} {vdd})"
     else:
         source = f"vsup vsrc 0 dc {vdd}"
+    reference = "iref 0 irefpin 50u" if ramp is None else f"iref 0 irefpin dc 0 pwl(0 0 {ramp} 50u)"
     return "\n".join([
         "* supply through the package, with the logic's ripple at the pin",
         source,
@@ -28,7 +36,7 @@ def supply(vdd, tone_vpp=0.0, tone_hz=10e6):
         "iload vddpin 0 pulse(0 4m 0 0.1n 0.1n 1n 20n)",
         "vamm vddpin vdd 0",
         "* reference current",
-        "iref 0 irefpin 50u",
+        reference,
         "rir irefpin 0 1meg",
         "cir irefpin 0 1p",
         "* output load of the next stage",
@@ -71,10 +79,12 @@ def analog_ac_deck(corner, runs, sweep=(1.9e9, 2.9e9, 501), noise=None, vectors=
     """AC runs of the analog top at fixed band and gain codes. Each run is
     (mode, band, code), the mode being 'gain' (differential EMF), 'cm'
     (in-phase probe current into both tanks) or 'dm' (opposed probe). Each
-    writes ac_MODE_BAND_CODE.txt; noise=(band, code) adds a .noise run."""
+    writes ac_MODE_BAND_CODE.txt; noise=(band, code) adds a .noise run.
+    The probe modes hold done low, as the trials see the tanks with the input
+    gates shorted; the gain and noise runs hold it high, as in operation."""
     vdd = corner.vdd
     lines = [f"* qtank analog top, ac at {corner.name}", includes(corner, *BLOCK_FILES)]
-    lines.append(".param code=0 band=0 pg=0 pc=0 pd=0")
+    lines.append(".param code=0 band=0 pg=0 pc=0 pd=0 done=1")
     lines.append(supply(vdd))
     lines.append(rf_source("vep emfp 0 dc 0 ac {pg/2}", "ven emfn 0 dc 0 ac {-pg/2}"))
     lines.append("icp 0 outp dc 0 ac {pc+pd}")
@@ -83,9 +93,11 @@ def analog_ac_deck(corner, runs, sweep=(1.9e9, 2.9e9, 501), noise=None, vectors=
     lines += coded_pins("code", CODE_BITS, vdd, "code")
     for name in ("quench", "kick", "strobe"):
         lines.append(digital_pin(name, name, vdd, 0))
+    lines.append(f"vdone donesrc 0 dc {{{vdd}*done}}")
+    lines.append("rdone donesrc done 200")
     lines.append("cosc osc 0 10f")
     lines.append("xdut inp inn outp outn vdd 0 irefpin band0 band1 band2 band3 "
-                 "code0 code1 code2 code3 code4 quench kick strobe osc qtank_analog")
+                 "code0 code1 code2 code3 code4 quench kick strobe osc done qtank_analog")
     start, stop, points = sweep
     lines.append(".control")
     for mode, band, code in runs:
@@ -95,6 +107,7 @@ def analog_ac_deck(corner, runs, sweep=(1.9e9, 2.9e9, 501), noise=None, vectors=
         lines.append(f"alterparam pg={gain}")
         lines.append(f"alterparam pc={common}")
         lines.append(f"alterparam pd={differential}")
+        lines.append(f"alterparam done={gain}")
         lines.append("reset")
         lines.append(f"ac lin {points} {start} {stop}")
         saved = " ".join(["v(outp)", "v(outn)", "v(inp)", "v(inn)", *vectors])
@@ -106,6 +119,7 @@ def analog_ac_deck(corner, runs, sweep=(1.9e9, 2.9e9, 501), noise=None, vectors=
         lines.append("alterparam pg=1")
         lines.append("alterparam pc=0")
         lines.append("alterparam pd=0")
+        lines.append("alterparam done=1")
         lines.append("reset")
         lines.append("op")
         lines.append("echo supply_current $&i(vamm)")
@@ -132,7 +146,9 @@ class Schedule:
     burst = 20e-9
     ringdown = 350e-9
 
-    def __init__(self, tail=None):
+    def __init__(self, tail=None, start=None):
+        if start is not None:
+            self.start = start
         period = 1 / CLOCK_HZ
         self.done_by = self.start + self.expected_cycles * period + 0.5 * period
         self.idle_end = self.done_by + self.idle
@@ -148,15 +164,18 @@ TRANSIENT_VECTORS = [
 ]
 
 
-def top_transient_deck(corner, band, schedule, rf_lines, tone_vpp=0.0, max_step=20e-12):
+def top_transient_deck(corner, band, schedule, rf_lines, tone_vpp=0.0, max_step=20e-12, ramp=None):
     """The whole IP, logic in the loop, from start through calibration and
-    whatever rf_lines drive afterwards (they define vep and ven)."""
+    whatever rf_lines drive afterwards (they define vep and ven). With ramp
+    the supply and iref rise from zero over that time, and the clock, which
+    comes from logic on the same supply, runs from the end of the ramp."""
     vdd = corner.vdd
     period = 1 / CLOCK_HZ
+    first_edge = period / 2 + (ramp or 0.0)
     lines = [f"* qtank with its calibration logic at {corner.name}", includes(corner, *TOP_FILES)]
-    lines.append(supply(vdd, tone_vpp=tone_vpp))
+    lines.append(supply(vdd, tone_vpp=tone_vpp, ramp=ramp))
     lines.append(rf_source(*rf_lines))
-    clock = f"pulse(0 {vdd} {period / 2} 0.3n 0.3n {period / 2 - 0.3e-9} {period})"
+    clock = f"pulse(0 {vdd} {first_edge} 0.3n 0.3n {period / 2 - 0.3e-9} {period})"
     lines.append(digital_pin("clk", "clk", vdd, pulse=clock))
     lines.append(digital_pin("start", "start", vdd, pulse=f"pulse(0 {vdd} {schedule.start} 0.3n 0.3n 1 2)"))
     for bit, value in enumerate(bits(band, BAND_BITS)):

@@ -63,12 +63,12 @@ Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| inp, inn | in | RF from a 100 ohm differential source, AC-coupled on chip |
+| inp, inn | in | RF from a 100 ohm differential source at 0 V dc or through coupling capacitors; AC-coupled on chip, held at vss dc through 20 kohm, and shorted together by an on-chip switch until done |
 | outp, outn | out | RF into the next stage, DC at vdd |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | in | 50 uA reference current into the IP |
 | clk | in | 20 MHz calibration clock |
-| start | in | low holds the logic in reset, quenched at code 0; a rise starts one calibration |
+| start | in | low holds the logic in reset, quenched at code 0; a rise starts one calibration. It must rise at least 500 ns after vdd and iref are valid, with clk running while it is low |
 | band[3:0] | in | varicap band code; a higher code gives a higher frequency |
 | code[4:0] | out | calibrated gain code, held while start is high |
 | done | out | high once the code is final |
