@@ -178,6 +178,33 @@ def final_ac(corner, band, code):
     return freq, h, nf
 
 
+@dataclass
+class Judged:
+    """A calibration run with the AC and checks at the code that it found."""
+    t: np.ndarray
+    table: dict
+    cpu: float
+    calibration: object
+    freq: np.ndarray
+    h: np.ndarray
+    nf: float
+    peak: object
+    valid: int
+
+
+def calibrate_and_judge(corner, band, damping, schedule, rf, ramp=None):
+    """Calibration with the logic in the loop, then AC and .noise at the code
+    that it found, the idle check and the verdict on validity."""
+    t, table, cpu = calibrate(corner, band, schedule, rf, ramp=ramp)
+    calibration = read_calibration(t, table, corner, schedule)
+    print("note: trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
+    freq, h, nf = final_ac(corner, band, max(calibration.code, 0))
+    peak = measure.peak_and_bandwidth(freq, h)
+    oscillating = idle_oscillation(t, table, schedule, peak.frequency)
+    valid = validity(calibration, damping, oscillating, schedule)
+    return Judged(t, table, cpu, calibration, freq, h, nf, peak, valid)
+
+
 def calibrated(corner):
     """Band choice, calibration with the logic in the loop, idle, burst and
     ring-down, then AC and .noise at the final code."""
@@ -186,32 +213,26 @@ def calibrated(corner):
     amplitude = 10e-3 / 2 / 2
     rf = (decks.burst("ep", "emfp", amplitude, decks.TARGET_HZ, schedule.idle_end, schedule.burst_end),
           decks.burst("en", "emfn", -amplitude, decks.TARGET_HZ, schedule.idle_end, schedule.burst_end))
-    t, table, cpu = calibrate(corner, band, schedule, rf)
-    calibration = read_calibration(t, table, corner, schedule)
-    print("note: trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
-
-    code = max(calibration.code, 0)
-    freq, h, nf = final_ac(corner, band, code)
-    peak = measure.peak_and_bandwidth(freq, h)
-    oscillating = idle_oscillation(t, table, schedule, peak.frequency)
+    run = calibrate_and_judge(corner, band, damping, schedule, rf)
+    t, table, calibration, peak = run.t, run.table, run.calibration, run.peak
     power = measure.power_mw(t, table["i(vamm)"], table["v(vdd)"], schedule.done_by, schedule.idle_end)
     residual = measure.ringdown_residual(t, table["v(outp)"] - table["v(outn)"],
                                          schedule.burst_end + 150e-9, schedule.burst_end + 350e-9)
 
     figure("cycles", calibration.cycles)
-    figure("valid", validity(calibration, damping, oscillating, schedule))
+    figure("valid", run.valid)
     figure("code", calibration.code)
     figure("band", band)
     figure("common_zero_code", damping.common_zero)
     figure("differential_zero_code", damping.differential_zero)
     figure("power_mw", power)
     figure("residual_mv", residual * 1e3)
-    figure("gain_db", measure.gain_at(freq, h, decks.TARGET_HZ))
+    figure("gain_db", measure.gain_at(run.freq, run.h, decks.TARGET_HZ))
     figure("peak_gain_db", peak.gain_db)
     figure("bw_mhz", peak.bandwidth / 1e6)
     figure("peak_mhz", peak.frequency / 1e6)
-    figure("nf_db", nf)
-    figure("transient_cpu_s", cpu)
+    figure("nf_db", run.nf)
+    figure("transient_cpu_s", run.cpu)
 
 
 def cal_with_carrier(corner):
@@ -223,17 +244,11 @@ def cal_with_carrier(corner):
     amplitude = available_dbm_to_emf(CARRIER_DBM) / 2
     rf = (decks.burst("ep", "emfp", amplitude, decks.TARGET_HZ, 0.0, schedule.done_by),
           decks.burst("en", "emfn", -amplitude, decks.TARGET_HZ, 0.0, schedule.done_by))
-    t, table, _ = calibrate(corner, band, schedule, rf)
-    calibration = read_calibration(t, table, corner, schedule)
-    print("note: trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
-    code = max(calibration.code, 0)
-    freq, h, _ = final_ac(corner, band, code)
-    peak = measure.peak_and_bandwidth(freq, h)
-    oscillating = idle_oscillation(t, table, schedule, peak.frequency)
-    figure("valid", validity(calibration, damping, oscillating, schedule))
-    figure("code", calibration.code)
-    figure("gain_db", measure.gain_at(freq, h, decks.TARGET_HZ))
-    figure("bw_mhz", peak.bandwidth / 1e6)
+    run = calibrate_and_judge(corner, band, damping, schedule, rf)
+    figure("valid", run.valid)
+    figure("code", run.calibration.code)
+    figure("gain_db", measure.gain_at(run.freq, run.h, decks.TARGET_HZ))
+    figure("bw_mhz", run.peak.bandwidth / 1e6)
 
 
 SUPPLY_RAMP_S = 100e-9
@@ -246,15 +261,10 @@ def supply_ramp(corner):
     damping, band = band_choice(corner)
     schedule = decks.Schedule(tail=0.0, start=SUPPLY_RAMP_S + START_WAIT_S)
     rf = ("vep emfp 0 dc 0", "ven emfn 0 dc 0")
-    t, table, _ = calibrate(corner, band, schedule, rf, ramp=SUPPLY_RAMP_S)
-    calibration = read_calibration(t, table, corner, schedule)
-    print("note: trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
-    freq, h, _ = final_ac(corner, band, max(calibration.code, 0))
-    peak = measure.peak_and_bandwidth(freq, h)
-    oscillating = idle_oscillation(t, table, schedule, peak.frequency)
-    figure("valid", validity(calibration, damping, oscillating, schedule))
-    figure("code", calibration.code)
-    figure("cycles", calibration.cycles)
+    run = calibrate_and_judge(corner, band, damping, schedule, rf, ramp=SUPPLY_RAMP_S)
+    figure("valid", run.valid)
+    figure("code", run.calibration.code)
+    figure("cycles", run.calibration.cycles)
 
 
 def band(corner):
