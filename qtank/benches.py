@@ -189,6 +189,7 @@ class Judged:
     h: np.ndarray
     nf: float
     peak: object
+    bandwidth: object
     valid: int
 
 
@@ -199,10 +200,26 @@ def calibrate_and_judge(corner, band, damping, schedule, rf, ramp=None):
     calibration = read_calibration(t, table, corner, schedule)
     print("note: trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
     freq, h, nf = final_ac(corner, band, max(calibration.code, 0))
-    peak = measure.peak_and_bandwidth(freq, h)
+    peak = measure.peak(freq, h)
     oscillating = idle_oscillation(t, table, schedule, peak.frequency)
     valid = validity(calibration, damping, oscillating, schedule)
-    return Judged(t, table, cpu, calibration, freq, h, nf, peak, valid)
+    return Judged(t, table, cpu, calibration, freq, h, nf, peak, bandwidth_mhz(freq, h), valid)
+
+
+def bandwidth_mhz(freq, h):
+    """The -3 dB bandwidth in MHz, or None with a note when a half-power
+    point lies off the sweep; the bench then prints no bandwidth, and its
+    row fails as not measured."""
+    try:
+        return measure.peak_and_bandwidth(freq, h).bandwidth / 1e6
+    except ValueError as error:
+        print(f"note: bandwidth not measured: {error}")
+        return None
+
+
+def bandwidth_figure(value):
+    if value is not None:
+        figure("bw_mhz", value)
 
 
 def calibrated(corner):
@@ -229,7 +246,7 @@ def calibrated(corner):
     figure("residual_mv", residual * 1e3)
     figure("gain_db", measure.gain_at(run.freq, run.h, decks.TARGET_HZ))
     figure("peak_gain_db", peak.gain_db)
-    figure("bw_mhz", peak.bandwidth / 1e6)
+    bandwidth_figure(run.bandwidth)
     figure("peak_mhz", peak.frequency / 1e6)
     figure("nf_db", run.nf)
     figure("transient_cpu_s", run.cpu)
@@ -248,7 +265,7 @@ def cal_with_carrier(corner):
     figure("valid", run.valid)
     figure("code", run.calibration.code)
     figure("gain_db", measure.gain_at(run.freq, run.h, decks.TARGET_HZ))
-    figure("bw_mhz", run.peak.bandwidth / 1e6)
+    bandwidth_figure(run.bandwidth)
 
 
 SUPPLY_RAMP_S = 100e-9

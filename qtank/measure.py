@@ -20,6 +20,11 @@ class Peak(NamedTuple):
     upper: float
 
 
+class Resonance(NamedTuple):
+    frequency: float
+    gain_db: float
+
+
 class PoleFit(NamedTuple):
     f0: float
     q: float
@@ -43,12 +48,10 @@ def gain_at(freq, h, f0):
     return float(np.interp(math.log10(f0), np.log10(freq), gain))
 
 
-def peak_and_bandwidth(freq, h):
-    """Peak frequency, peak gain in dB and the half-power (-3.01 dB) bandwidth.
-
-    The peak is refined by a parabola through the three highest samples, and
-    each crossing is interpolated linearly in dB against log frequency.
-    """
+def peak(freq, h):
+    """Peak frequency and peak gain in dB, refined by a parabola through the
+    three highest samples against log frequency. Raises when the highest
+    sample is at either end of the sweep."""
     freq, h = _response(freq, h)
     if freq.size < 3:
         raise ValueError("need at least 3 frequency points")
@@ -68,7 +71,21 @@ def peak_and_bandwidth(freq, h):
         peak_db = float(c - b * b / (4 * a))
     else:
         x_peak, peak_db = 0.0, float(gain[top])
-    x_peak += log_freq[top]
+    return Resonance(float(10 ** (x_peak + log_freq[top])), peak_db)
+
+
+def peak_and_bandwidth(freq, h):
+    """Peak frequency, peak gain in dB and the half-power (-3.01 dB) bandwidth.
+
+    The peak is that of peak(), and each crossing is interpolated linearly in
+    dB against log frequency. Raises when a crossing lies outside the sweep.
+    """
+    resonance = peak(freq, h)
+    freq, h = _response(freq, h)
+    gain = skrf.mathFunctions.complex_2_db(h)
+    log_freq = np.log10(freq)
+    top = int(np.argmax(gain))
+    peak_db = resonance.gain_db
     level = peak_db - HALF_POWER_DB
 
     # lower crossing
@@ -85,7 +102,7 @@ def peak_and_bandwidth(freq, h):
     index = top + below[0]
     upper = _crossing(log_freq, gain, index, level)
 
-    return Peak(float(10 ** x_peak), peak_db, upper - lower, lower, upper)
+    return Peak(resonance.frequency, peak_db, upper - lower, lower, upper)
 
 
 def pole_fit(freq, h, span=0.1, max_residual=0.05, iterations=30):

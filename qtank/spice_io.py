@@ -15,6 +15,8 @@ def read_wrdata(path, names, complex_values=False):
     Returns a dict with the scale under its header name (time, frequency) and
     every vector in names under the name as given. With complex_values, each
     vector must occupy a real and an imaginary column, as AC results do.
+    ngspice writes a transient point twice at a breakpoint: a row whose time
+    equals that of the row before replaces it. A scale that falls is an error.
     """
     path = Path(path)
     if isinstance(names, str):
@@ -52,6 +54,13 @@ def read_wrdata(path, names, complex_values=False):
             raise SpiceOutputError(f"{path}:{number}: non-numeric value") from None
         if not all(math.isfinite(value) for value in row):
             raise SpiceOutputError(f"{path}:{number}: value is not finite")
+        if rows and row[0] < rows[-1][0]:
+            raise SpiceOutputError(f"{path}:{number}: {scale} falls from {rows[-1][0]:g} to {row[0]:g}")
+        if rows and row[0] == rows[-1][0]:
+            if scale != "time":
+                raise SpiceOutputError(f"{path}:{number}: {scale} {row[0]:g} repeats")
+            rows[-1] = row
+            continue
         rows.append(row)
     if not rows:
         raise SpiceOutputError(f"{path}: header but no data rows")

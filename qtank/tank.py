@@ -73,13 +73,14 @@ def gain_response(folder, band, code):
 
 
 def band_sweep(corner, code, bands=BANDS):
-    """Peak frequency and gain of the differential response for each band code."""
+    """Peak frequency and gain of the differential response for each band code
+    (no bandwidth: a lossy tank may have its half-power points off the sweep)."""
     runs = [("gain", band, code) for band in bands]
     ngspice.run(decks.analog_ac_deck(corner, runs), corner.folder, f"bands_code{code}")
     peaks = []
     for band in bands:
         freq, h = gain_response(corner.folder, band, code)
-        peaks.append(measure.peak_and_bandwidth(freq, h))
+        peaks.append(measure.peak(freq, h))
     return peaks
 
 

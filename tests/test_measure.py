@@ -87,6 +87,39 @@ def test_peak_at_sweep_edge():
         measure.peak_and_bandwidth(freq, resonator(freq, F0, 20))
 
 
+# peak alone
+
+def test_peak_of_resonator():
+    freq = sweep()
+    resonance = measure.peak(freq, resonator(freq, F0, 20))
+    assert resonance.frequency == pytest.approx(F0, rel=1e-4)
+    assert resonance.gain_db == pytest.approx(20 * math.log10(4.0), abs=0.01)
+
+
+def test_peak_of_lossy_tank_whose_half_power_points_are_off_the_sweep():
+    freq = sweep()
+    h = resonator(freq, 2.3e9, 2, gain=0.5)
+    with pytest.raises(ValueError, match="crossing"):
+        measure.peak_and_bandwidth(freq, h)
+    resonance = measure.peak(freq, h)
+    assert resonance.frequency == pytest.approx(2.3e9, rel=1e-3)
+    assert resonance.gain_db == pytest.approx(20 * math.log10(0.5), abs=0.01)
+
+
+def test_peak_picks_the_higher_of_two_resonances_in_both_orders():
+    freq = sweep()
+    low, high = resonator(freq, 2.2e9, 30, gain=2.0), resonator(freq, 2.6e9, 30, gain=3.0)
+    assert measure.peak(freq, low + high).frequency == pytest.approx(2.6e9, rel=2e-3)
+    low, high = resonator(freq, 2.2e9, 30, gain=3.0), resonator(freq, 2.6e9, 30, gain=2.0)
+    assert measure.peak(freq, low + high).frequency == pytest.approx(2.2e9, rel=2e-3)
+
+
+def test_peak_at_sweep_edge_raises():
+    freq = sweep(2.5e9, 2.8e9)
+    with pytest.raises(ValueError, match="edge"):
+        measure.peak(freq, resonator(freq, F0, 20))
+
+
 # pole_fit
 
 @pytest.mark.parametrize("q", [20, -20, 2000, -2000])
@@ -429,6 +462,7 @@ def test_transient_input_checks(call, case, message):
 @pytest.mark.parametrize("call", [
     lambda f, h: measure.gain_at(f, h, 2.4e9),
     lambda f, h: measure.peak_and_bandwidth(f, h),
+    lambda f, h: measure.peak(f, h),
     lambda f, h: measure.pole_fit(f, h),
 ])
 @pytest.mark.parametrize("case, message", [

@@ -46,6 +46,26 @@ def test_single_name_as_string(tmp_path):
     assert data["i(vdd)"][2] == -3e-3
 
 
+def test_breakpoint_written_twice_keeps_the_later_row(tmp_path):
+    text = TRAN + " 2.00000000e-11  7.00000000e-04 -3.10000000e-03\n"
+    data = read_wrdata(write(tmp_path, text), ["v(outp)", "i(vdd)"])
+    np.testing.assert_array_equal(data["time"], [0, 1e-11, 2e-11])
+    np.testing.assert_array_equal(data["v(outp)"], [1e-3, 1.5e-3, 7e-4])
+    np.testing.assert_array_equal(data["i(vdd)"], [-2e-3, -2.5e-3, -3.1e-3])
+
+
+def test_falling_time_raises(tmp_path):
+    text = TRAN + " 1.50000000e-11  7.00000000e-04 -3.10000000e-03\n"
+    with pytest.raises(SpiceOutputError, match="falls"):
+        read_wrdata(write(tmp_path, text), ["v(outp)"])
+
+
+def test_repeated_frequency_raises(tmp_path):
+    text = AC + " 2.50000000e+09 -3.00000000e+00  4.00000000e-01  5.00000000e-01  0.00000000e+00\n"
+    with pytest.raises(SpiceOutputError, match="repeats"):
+        read_wrdata(write(tmp_path, text), ["v(out)"], complex_values=True)
+
+
 # ac tables
 
 def test_ac_pairs_real_then_imaginary(tmp_path):
