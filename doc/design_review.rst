@@ -77,7 +77,10 @@ the results table of the README.
      - medium
      - One calibrated bench per corner and sample does calibration, power,
        ring-down, AC and noise.
-     - CPU time of one calibrated run and of the whole CI run in the README.
+     - CPU time of one calibrated run and of the whole CI run in the README:
+       517 s for the calibrated transient at tt and 60 min of wall time for
+       the whole CI run on 8 cores, about twice the 30 minutes aimed at. The
+       carrier and supply-ramp benches added two more calibrations at tt.
    * - R9
      - A damping fitted from separate blocks could not hold the model to
        1.5 dB.

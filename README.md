@@ -31,28 +31,36 @@ logic in the loop through ngspice's d_cosim. Gain is the differential voltage
 gain from the input pins to the output pins with the bench's load (100 fF on
 each output and 5 kohm across them).
 
-The figures come from `signoff sim signoff/qtank.toml calibrated --corner tt`
-run on 2026-12-23 at 21:36 UTC on the tree of the commit that added this
-table; that run also ran the three fixed-seed mismatch samples.
+The figures come from the clean-clone CI run (`.ci/run`, empty HOME) of
+commit 543519f, started on 2026-12-24 at 02:33 UTC; its calibrated bench at
+tt also ran the three fixed-seed mismatch samples.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Gain at 2.4 GHz after calibration | 17.4 dB | at least 12 dB |
 | Peak gain | 17.5 dB at 2406.9 MHz | |
 | -3 dB bandwidth | 131 MHz | 60 to 300 MHz |
-| Noise figure at 2.4 GHz, estimated from .noise | 5.5 dB | at most 9 dB |
+| Noise figure at 2.4 GHz, estimated from .noise | 5.6 dB | at most 9 dB |
 | Supply power after calibration | 6.58 mW | at most 11 mW |
 | Clocks from start to done | 25 | at most 32 |
-| Calibration valid | yes, code 14 at band 9 | |
-| Zero-damping code, common and differential mode (AC) | 18.4, 27.3 | |
-| Ring-down residual, 150 to 350 ns after the burst | below 0.01 uV (nominal), 0.16 to 0.41 mV (three mismatch samples) | at most 1 mV |
-| CPU time of one calibrated run | 561 s for the 2.3 us transient, about 70 s more for the AC and noise runs | |
+| Calibration valid | yes, code 14 at band 9 (trials 16:0, 24:1, 20:1, 18:0, 19:1) | |
+| Zero-damping code, common and differential mode (AC, input shorted as in the trials) | 18.4, 26.1 | |
+| Ring-down residual, 150 to 350 ns after the burst | 0.29 uV (nominal), 0.13 to 0.39 mV (three mismatch samples) | at most 1 mV |
+| Calibration with a -30 dBm carrier at the pins from time zero | valid, code 14, 17.4 dB, 131 MHz | own rows |
+| Calibration after a 100 ns supply and iref ramp from zero, start 500 ns later | valid, code 14, 25 clocks | own row |
+| Sidebands under a 20 mVpp 10 MHz supply tone | -39.0 dBc | at most -30 dBc |
+| Largest band step | 17.6 MHz over 2276.7 to 2507.2 MHz | at most 25 MHz |
+| Gain at 2.3 and 2.5 GHz through the band codes | 18.1 dB, 16.9 dB | stretch, at least 12 dB |
+| CPU time of one calibrated run | 517 s for the 2.3 us transient; the AC and noise runs around it were not timed | |
+| CPU time of the whole CI run | 22 779 s (22 544 s user, 235 s system), 60 min 25 s of wall time on 8 cores | |
 
-Other benches at tt on the same day: sidebands of -38.3 dBc under the supply
-tone (`signoff sim ... supply_tone --corner tt`), a largest band step of
-17.7 MHz over 2280.7 to 2512.6 MHz (`... band --corner tt`), and 18.8 dB at
-2.3 GHz and 17.6 dB at 2.5 GHz through the band codes (`... band_edges
---corner tt`). The CPU time of the whole CI run is given below once measured.
+Calibration is valid at tt alone. At ss_cold, ff_cold and ff_hot the lowest
+oscillating trial lies 2 to 4 codes from the zero damping that AC finds, at
+ss_hot no trial oscillates (see the note on the DAC range), and two of the three
+mismatch samples at tt are not valid; so the calibration and gain rows at
+every corner stay in signoff/pending. The whole CI run takes about twice the 30
+minutes that the specification aims at; the calibrated bench with its
+mismatch samples at five corners is most of it.
 
 Every figure at every corner, and what is still unmet, is in the table that
 `signoff run` prints; signoff/pending lists each unmet row and each part not
