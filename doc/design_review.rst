@@ -79,7 +79,7 @@ the results table of the README.
        ring-down, AC and noise.
      - CPU time of one calibrated run and of the whole CI run in the README:
        517 s for the calibrated transient at tt and 60 min of wall time for
-       the whole CI run on 8 cores, about twice the 30 minutes aimed at. The
+       the whole CI run on 8 cores (clean-clone CI run of commit 543519f), about twice the 30 minutes aimed at. The
        carrier and supply-ramp benches added two more calibrations at tt.
    * - R9
      - A damping fitted from separate blocks could not hold the model to
@@ -124,8 +124,9 @@ Three further cases were found by reading the plan and the specification.
      - The ports give a minimum of 500 ns from valid vdd and iref to the
        rise of start, with clk running. At tt the biases settled well
        within that: the bench run on a copy with the wait set to 100 ns
-       (signoff sim, bench supply_ramp, tt, 2026-12-24) also gave a valid
-       calibration at code 14 (note: supply ramp bench).
+       (signoff sim, bench supply_ramp, tt, 2026-12-24, a copy that still
+       had the gate-side switch) also gave a valid calibration at code 14
+       (note: supply ramp bench).
      - Bench supply_ramp (supply and iref from zero over 100 ns, start
        500 ns later), row ramp_start_valid at tt. Met at tt in the run named
        in the README; the other corners wait with the calibrated rows.

@@ -81,7 +81,7 @@ def analog_ac_deck(corner, runs, sweep=(1.9e9, 2.9e9, 501), noise=None, vectors=
     (in-phase probe current into both tanks) or 'dm' (opposed probe). Each
     writes ac_MODE_BAND_CODE.txt; noise=(band, code) adds a .noise run.
     The probe modes hold done low, as the trials see the tanks with the input
-    gates shorted; the gain and noise runs hold it high, as in operation."""
+    pins shorted; the gain and noise runs hold it high, as in operation."""
     vdd = corner.vdd
     lines = [f"* qtank analog top, ac at {corner.name}", includes(corner, *BLOCK_FILES)]
     lines.append(".param code=0 band=0 pg=0 pc=0 pd=0 done=1")

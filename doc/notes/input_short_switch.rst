@@ -11,8 +11,10 @@ The run ``signoff sim signoff/qtank.toml cal_with_carrier --corner tt``
 calibration) gave trials 16:1, 8:1, 4:1, 2:0, 3:0, code 0, 7.5 dB and
 414 MHz, not valid. The same run without the switch (the planted fault,
 applied to a copy) gave trials 16:1, 8:1, 4:1, 2:0, 3:1 and the same code.
-During the quench the differential swing at the outputs was 47 mV with the
-switch and 63 mV without: the switch took off 2.6 dB, not the 22 dB planned.
+In the first run the differential swing at the outputs was 47 mV during
+the quenches (switch on) and 63 mV after done (switch off): 2.6 dB apart,
+though the two states differ in more than the switch, and far from the 22 dB
+planned.
 
 Cause. The gates sit at about 0.78 V (tail near 0.3 V plus the pair's vgs).
 An nmos with its gate at vdd then has 0.42 V of vgs against a threshold

@@ -1,7 +1,8 @@
 A lossy tank stopped the calibrated bench before it gave a gain
 ===============================================================
 
-In the CI run of 2026-12-24 (clean clone, ``.ci/run``), the planted fault
+In the clean-clone CI run (``.ci/run``) of commit 5a18347, started on
+2026-12-24 at 00:25 UTC, the planted fault
 secondary_reversed was not caught: the calibrated bench stopped with
 "lower -3 dB crossing lies below the sweep" and printed no gain, so the row
 gain_typ had no value instead of a failing one.

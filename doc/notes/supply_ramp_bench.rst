@@ -26,4 +26,7 @@ Silicon flops with a level reset would hold their reset from power-up, but
 the ports now ask for clk to run while start is low, which the 500 ns wait
 gives. A wait of 100 ns (two clocks) gave a valid calibration at code 14,
 trials 16:0, 24:1, 20:1, 18:0, 19:1; the bench's own wait of 500 ns gave the
-same.
+same. Both of these runs were made on copies that still had the input switch
+across the gates (see the note on the input short), which does not touch the
+biases; the bench with the final circuit, 500 ns of wait, gave the same code
+and trials in the clean-clone CI run of commit 543519f.
