@@ -6,11 +6,12 @@ CONFIG := signoff/qtank.toml
 all: build
 
 include mk/rtl.mk
+include mk/layout.mk
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: rtl
+build: rtl layout
 
 calibrated: setup build
 	signoff sim $(CONFIG) calibrated --corner tt
@@ -20,7 +21,10 @@ test: setup build
 	$(MAKE) --no-print-directory logic-bench logic-reset
 
 signoff: build
-	signoff run $(CONFIG)
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 check: test signoff
 
