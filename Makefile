@@ -7,11 +7,12 @@ all: build
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/records.mk
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: rtl layout
+build: rtl layout extract
 
 calibrated: setup build
 	signoff sim $(CONFIG) calibrated --corner tt
