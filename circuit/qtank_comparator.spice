@@ -1,13 +1,13 @@
 .subckt qtank_comparator inp inm strobe out vdd vss
 
 * strongarm latch
-Xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u
-Xinput_p stage_p inp tail vss sg13_lv_nmos w=8u l=1u ng=4 $ 8 um2 of gate, four times the first cut, for offset
-Xinput_m stage_m inm tail vss sg13_lv_nmos w=8u l=1u ng=4
-Xcross_np latch_p latch_m stage_p vss sg13_lv_nmos w=1u l=0.13u
-Xcross_nm latch_m latch_p stage_m vss sg13_lv_nmos w=1u l=0.13u
-Xcross_pp latch_p latch_m vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xcross_pm latch_m latch_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xtail tail strobe vss vss sg13_lv_nmos w=1u l=4u $ weak tail, so the input pair integrates in weak inversion
+Xinput_p stage_p inp tail vss sg13_lv_nmos w=16u l=1u ng=8 $ 16 um2 of gate, for offset
+Xinput_m stage_m inm tail vss sg13_lv_nmos w=16u l=1u ng=8
+Xcross_np latch_p latch_m stage_p vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 2 um2, for offset
+Xcross_nm latch_m latch_p stage_m vss sg13_lv_nmos w=4u l=0.5u ng=2
+Xcross_pp latch_p latch_m vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 2 um2, for offset
+Xcross_pm latch_m latch_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
 * reset while strobe is low
 Xreset_lp latch_p strobe vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -1,18 +1,18 @@
 .subckt qtank_detector outp outn det thr quench ib vdd vss
 
 * bias mirror, 2 uA per unit
-Xdiode ib ib vss vss sg13_lv_nmos w=5u l=4u ng=10 $ 20 uA from ib, ten units
+Xdiode ib ib vss vss sg13_lv_nmos w=10u l=8u ng=10 $ 20 uA from ib, ten units of 1u/8u, long for matching
 
 * envelope followers
-Xfollower_p vdd outp det vss sg13_lv_nmos w=4u l=1u ng=2 $ weak inversion at 1 uA, long for matching to the replica
+Xfollower_p vdd outp det vss sg13_lv_nmos w=4u l=1u ng=2 $ 1 uA each, sized by their load on the tanks
 Xfollower_n vdd outn det vss sg13_lv_nmos w=4u l=1u ng=2
 Xhold det vss cap_cmim w=14u l=14u $ 0.3 pF, about 5 ns to follow a falling envelope
-Xsink det ib vss vss sg13_lv_nmos w=0.5u l=4u ng=1 $ 2 uA, one unit
+Xsink det ib vss vss sg13_lv_nmos w=1u l=8u ng=1 $ 2 uA, one unit
 
 * Quench pulls det down with a mirrored 10 uA, not a bare switch to vss, because
 * followers with their sources at vss would draw milliamps from the tanks.
 Xquench det quench discharge vss sg13_lv_nmos w=1u l=0.13u
-Xdischarge discharge ib vss vss sg13_lv_nmos w=2.5u l=4u ng=5 $ 10 uA, only while quench is high
+Xdischarge discharge ib vss vss sg13_lv_nmos w=5u l=8u ng=5 $ 10 uA, only while quench is high
 
 * replica at the tank level
 * Its gates take the tanks' filtered average rather than vdd, because the
@@ -21,15 +21,24 @@ Xdischarge discharge ib vss vss sg13_lv_nmos w=2.5u l=4u ng=5 $ 10 uA, only whil
 Xaverage_p outp average vss rhigh w=0.5u l=29.4u b=0 $ 80 kohm, 0.01 mS on each tank
 Xaverage_n outn average vss rhigh w=0.5u l=29.4u b=0
 Xaverage_cap average vdd cap_cmim w=26u l=26u $ 1 pF, 40 ns against the carrier
-Xreplica_p vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
-Xreplica_n vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
-Xreplica_sink replica ib vss vss sg13_lv_nmos w=1.5u l=4u ng=3 $ 6 uA, replica 2 uA plus offset 4 uA
+
+* Eight copies of a follower at 1 uA each, so that the replica adds little to the
+* followers' own mismatch, which their load on the tanks fixes.
+Xreplica_1 vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_2 vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_3 vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_4 vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_5 vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_6 vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_7 vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_8 vdd average replica vss sg13_lv_nmos w=4u l=1u ng=2
+Xreplica_sink replica ib vss vss sg13_lv_nmos w=5u l=8u ng=5 $ 10 uA, replica 8 uA plus offset 2 uA
 
 * threshold offset
-Xoffset_feed offset_gate ib vss vss sg13_lv_nmos w=1u l=4u ng=2 $ 4 uA
-Xoffset_diode offset_gate offset_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-Xoffset_source thr offset_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-Xoffset thr replica vss rppd w=0.5u l=4u $ 2.1 kohm, 8.6 mV at 4 uA: trips near 37 mV of tank swing
+Xoffset_feed offset_gate ib vss vss sg13_lv_nmos w=1u l=8u ng=1 $ 2 uA
+Xoffset_diode offset_gate offset_gate vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ 16 um2, for matching
+Xoffset_source thr offset_gate vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+Xoffset thr replica vss rppd w=0.5u l=0.4u $ 0.3 kohm, 0.6 mV at 2 uA
 Xthreshold_cap thr vss cap_cmim w=14u l=14u $ same as the hold cap, so kickback is balanced
 
 .ends qtank_detector

@@ -1,0 +1,112 @@
+detector and comparator trip swing
+
+.param vdd=1.2
+.param swing=0
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref 0 iref 50u
+Rref iref 0 1meg
+Cref iref 0 1p
+Xbias iref nbias dacref gbias ib input_bias vdd 0 qtank_bias
+Rdacref vdd dacref 10k
+Rinput_bias input_bias 0 10k
+
+* tanks
+* Each tank is a passive primary (Q 5 at 2.4 GHz) driven by a tone current, so the
+* detector sees the tank's impedance and swing is measured on outp, not assumed.
+* The input pair's 1.7 mA flows through each coil except while the tail is open.
+Lcoil_p outp coil_p 1.6n
+Rcoil_p coil_p vdd 4.83
+Ctank_p outp 0 2.72p
+Lcoil_n outn coil_n 1.6n
+Rcoil_n coil_n vdd 4.83
+Ctank_n outn 0 2.72p
+Ipair_p outp 0 pulse(1.7m 0 85n 1n 1n 49n 1)
+Ipair_n outn 0 pulse(1.7m 0 85n 1n 1n 49n 1)
+
+* tones in phase on both tanks, as the common mode that the search finds
+* The previous trial ends oscillating at 150 mV, stopped after exactly 24 cycles,
+* so that the quench has to clear a tripped detector.
+Iprevious_p 0 outp sin(0 {150m/120.5} 2.4g 50n)
+Iprevious_n 0 outn sin(0 {150m/120.5} 2.4g 50n)
+Istop_p 0 outp sin(0 {-150m/120.5} 2.4g 60n)
+Istop_n 0 outn sin(0 {-150m/120.5} 2.4g 60n)
+
+* The trial's tone starts 30 ns before the strobe rather than at the kick, because
+* the hold settles within a few ns and the carrier's cycles set the cost of every run.
+Itone_p 0 outp sin(0 {swing/120.5} 2.4g 205n)
+Itone_n 0 outn sin(0 {swing/120.5} 2.4g 205n)
+
+* logic edges through the IP's buffers, quench high from the start as in reset
+Vquench quench_source 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 60n 0 60.3n {vdd} 110n {vdd} 110.3n 0)
+Rquench quench_source quench_pin 200
+Xquench_buffer quench quench_pin vdd 0 sg13g2_buf_1
+Vstrobe strobe_source 0 pulse(0 {vdd} 235n 0.3n 0.3n 49.7n 1)
+Rstrobe strobe_source strobe_pin 200
+Xstrobe_buffer strobe strobe_pin vdd 0 sg13g2_buf_1
+
+Xdetector outp outn det thr quench ib vdd 0 qtank_detector
+Xcomparator det thr strobe verdict vdd 0 qtank_comparator
+Xverdict_buffer osc verdict vdd 0 sg13g2_buf_1
+Cosc osc 0 5f
+
+.control
+set num_threads=1
+save v(outp) v(det) v(thr) v(osc) v(vdd)
+
+* The ratio is taken to the 37 mV that the search needs, as the near-threshold
+* note of the detector gives it.
+set nominal = 37e-3
+
+* quiet tanks
+alterparam swing=0
+reset
+tran 1n 255n
+meas tran detected find v(det) at=233n
+meas tran threshold find v(thr) at=233n
+let margin_mv = (threshold - detected)*1e3
+print margin_mv
+
+* bisection on the drive
+* Plain variables carry the search from run to run, because every tran starts a
+* new plot and vectors made by let stay behind in the old one.
+let top = 2*$nominal
+set low = 0
+set high = "$&top"
+set low_swing = 0
+set high_swing = 0
+repeat 6
+  let middle = ($low + $high)/2
+  alterparam swing = $&middle
+  set middle = "$&middle"
+  reset
+  tran 1n 255n
+  meas tran level find v(osc) at=253n
+  meas tran supply find v(vdd) at=253n
+  meas tran mean avg v(outp) from=210n to=230n
+  let ripple = (v(outp) - mean)^2
+  meas tran power avg ripple from=210n to=230n
+  let amplitude = sqrt(2*power)
+  if (level gt 0.1*supply) and (level lt 0.9*supply)
+    echo "error: the verdict at $middle is not a logic level"
+  end
+  if level gt supply/2
+    set high = $middle
+    set high_swing = "$&amplitude"
+  else
+    set low = $middle
+    set low_swing = "$&amplitude"
+  end
+end
+
+if $high_swing eq 0
+  echo "error: no swing up to twice the nominal trips"
+else
+  let trip_mv = ($low_swing + $high_swing)/2*1e3
+  let trip_ratio = trip_mv/($nominal*1e3)
+  print trip_mv trip_ratio
+end
+.endc
+
+.end
