@@ -18,7 +18,8 @@ XBO osc verdict vdd vss sg13g2_buf_1
 XBD dn done vdd vss sg13g2_buf_1
 
 * bias
-Xbias iref nbias dacref gbias ibdet iin vdd vss qtank_bias
+Xbias iref nbias casc gbias ibdet iin vdd vss qtank_bias
+Xref dacref vdd vss qtank_dac_reference
 
 * input stage
 Xinb inp inn gatep gaten iin dn vdd vss qtank_input_bias
@@ -30,7 +31,7 @@ Xtn outn vdd drainn vss qtank_xfmr
 Xvp outp b0 b1 b2 b3 vdd vss qtank_varicap
 Xvn outn b0 b1 b2 b3 vdd vss qtank_varicap
 Xgb outp outn gmgp gmgn srcp srcn gbias vdd vss qtank_gm_bias
-Xgm gmgp gmgn srcp srcn drainp drainn vdd vss qtank_gm_pair
+Xgm gmgp gmgn srcp srcn drainp drainn casc vdd vss qtank_gm_pair
 Xdac srcp srcn dacref c0 c1 c2 c3 c4 q vdd vss qtank_gm_dac
 
 * oscillation detector

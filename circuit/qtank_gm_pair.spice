@@ -1,13 +1,21 @@
-.subckt qtank_gm_pair gatep gaten srcp srcn drainp drainn vdd vss
-* transconductors, 1.3 mA at the calibrated code, gm/id near 11
+.subckt qtank_gm_pair gatep gaten srcp srcn drainp drainn casc vdd vss
+* transconductors, gm/id near 12 at 1 ma
+* Kept at 160/0.13 because each further 80 um of gate costs about 45 mhz of
+* tuning range at the middle band.
 XMP drainp_mid gatep srcp vdd sg13_lv_pmos w=160u l=0.13u ng=40
 XMN drainn_mid gaten srcn vdd sg13_lv_pmos w=160u l=0.13u ng=40
-* cascodes with the gate at vss: source sits one vsg up, no bias line needed
-XCP drainp vss drainp_mid vdd sg13_lv_pmos w=160u l=0.13u ng=40
-XCN drainn vss drainn_mid vdd sg13_lv_pmos w=160u l=0.13u ng=40
-* estimated wire loads
-Cwp drainp_mid vss 20f
-Cwn drainn_mid vss 20f
+
+* cascodes, each in its own n-well tied to its source
+* Without body effect the cascode vsg drops by about 50 mv at ss_cold, which the
+* transconductor keeps as drain headroom at 1.08 v.
+XCP drainp casc drainp_mid drainp_mid sg13_lv_pmos w=160u l=0.13u ng=40
+XCN drainn casc drainn_mid drainn_mid sg13_lv_pmos w=160u l=0.13u ng=40
+
+* estimated wire loads, with the cascode n-well on its source
+Cwp drainp_mid vss 50f
+Cwn drainn_mid vss 50f
 Cwgp gatep vss 15f
 Cwgn gaten vss 15f
+Cwdp drainp vss 15f
+Cwdn drainn vss 15f
 .ends
