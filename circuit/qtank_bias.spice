@@ -4,9 +4,7 @@ XMD iref iref vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 XCD nbias vss cap_cmim w=26u l=26u
 XRN iref nbias vss rppd w=1u l=8u b=0
 
-* nmos sinks, 8/0.5 per 50 ua
-XMSG gdrain nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-XMSC cdrain nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
+* nmos sink for the pmos mirror, 8/0.5 per 50 ua
 XMSP pbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 
 * pmos diode and sources, 10/0.5 per 50 ua
@@ -15,21 +13,25 @@ XCP pbias vdd cap_cmim w=20u l=20u
 XMPA ibdet pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMPB iin pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 
-* transconductor gate bias: a 1/16 replica whose source sits one rppd drop
-* below vdd, which the dac keeps as headroom
-XRH vdd hr vss rppd w=1u l=24u b=0
-XMR gdrain gdrain hr vdd sg13_lv_pmos w=20u l=0.13u ng=5
-XRF gdrain gbias vss rhigh w=0.5u l=7.3u b=0
-XCF gbias vdd cap_cmim w=36.5u l=36.5u
+* The transconductor and cascode gate biases are rppd dividers around a replica
+* diode and take no current from nbias, because the tail's kick moved nbias and
+* with it every sink, and the transconductor current with them.
 
-* cascode gate bias: a 1/16 cascode replica under an rppd drop from vdd
-* At 1.08 v and ss_cold the sink runs out of headroom and casc rests near vss.
-* Above that casc rises with vdd, so the cascode takes the supply's changes.
-XRC vdd hc vss rppd w=1u l=70u b=0
-XMC cdrain cdrain hc hc sg13_lv_pmos w=20u l=0.13u ng=5
-XRCF cdrain casc vss rhigh w=0.5u l=7.3u b=0
-* About 10 pf of pmos gate holds casc still against the cascodes' drain-gate
+* transconductor gate bias: a 1/8 replica between two rppd, about 50 ua at tt
+* gbias sits 0.2 v up at 1.08 v and takes only 40% of any rise in supply, which
+* goes to the dac as headroom.
+XRH vdd hr vss rppd w=1u l=30u b=0
+XMR gbias gbias hr vdd sg13_lv_pmos w=20u l=0.13u ng=5
+XRG gbias vss vss rppd w=1u l=20u b=0
+XCF vdd gbias vdd vdd sg13_lv_pmos w=1000u l=1u ng=100
+
+* cascode gate bias: a cascode replica between two rppd, about 20 ua
+* casc rests near 50 mv at 1.08 v and follows vdd through its 10 pf at the
+* supply tone. The 10 pf holds it still against the cascodes' drain-gate
 * coupling, which on a 1 pf mim cap cost 4 codes of gain.
+XRC vdd hc vss rppd w=1u l=100u b=0
+XMC casc casc hc hc sg13_lv_pmos w=80u l=0.13u ng=20
+XRCS casc vss vss rppd w=1u l=7.7u b=0
 XCCF vdd casc vdd vdd sg13_lv_pmos w=1000u l=1u ng=100
 
 * estimated wire loads

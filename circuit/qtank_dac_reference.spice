@@ -8,10 +8,10 @@ XN2 loop loop vss vss sg13_lv_nmos w=4u l=1u ng=1
 XCC core vdd cap_cmim w=20u l=20u
 
 * output sink into the dac diode
-XN3 dacref loop vss vss sg13_lv_nmos w=5.2u l=1u ng=1
+XN3 dacref loop vss vss sg13_lv_nmos w=20.8u l=1u ng=4
 
 * start-up
-* The pull-up draws about 1 ua for good. While loop sits low it drives the
+* The pull-up draws under 1 ua for good. While loop sits low it drives the
 * injector, which pulls current from core into loop, and the running loop
 * then holds it off.
 XSP startup vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1
