@@ -1,6 +1,6 @@
 qtank transconductor current at the kick after a supply ramp and after each quench release
 
-.param ramp=100n start=500n band=8
+.param ramp=100n start=700n band=8
 
 * supply and reference current from zero, through the package
 vsup vsrc 0 dc 0 pwl(0 0 {ramp} {vdd})
@@ -42,6 +42,8 @@ vsecn secn 0 0
 * Three trials of four 50 ns clocks: quench and code load on a falling edge,
 * release one clock later, kick 25 ns after the release. The codes 16, 15 and
 * 28 are trial codes of the search, and the step to 15 switches every bit.
+* The first trial starts at 700 ns, as start rises 500 ns after the ramp and
+* passes two flops. Until then the dac is quenched at code 0.
 vquench quenchsrc 0 pwl(0 0 {ramp} {vdd} {start+50n} {vdd} {start+50.3n} 0 {start+200n} 0 {start+200.3n} {vdd}
 + {start+250n} {vdd} {start+250.3n} 0 {start+400n} 0 {start+400.3n} {vdd} {start+450n} {vdd} {start+450.3n} 0)
 rquench quenchsrc quench 200
@@ -65,23 +67,23 @@ vband3 band3 0 dc {vdd*(floor(band/8)-2*floor(band/16))}
 
 .control
 save i(vsecp) v(xref.loop)
-tran 20p 1.1u 0 200p
+tran 20p 1.3u 0 200p
 
 * reference start-up
-meas tran loop_settled find v(xref.loop) at=480n
+meas tran loop_settled find v(xref.loop) at=680n
 let loop_target = 0.99*loop_settled
 meas tran reference_startup_s when v(xref.loop)=$&loop_target rise=1
 let reference_startup_ns = reference_startup_s*1e9
 echo reference_startup_ns = $&reference_startup_ns
 
 * current just before each kick against its settled value
-meas tran kick1 avg i(vsecp) from=574n to=575n
-meas tran kick2 avg i(vsecp) from=774n to=775n
-meas tran kick3 avg i(vsecp) from=974n to=975n
-meas tran settled1 avg i(vsecp) from=690n to=699n
-meas tran settled2 avg i(vsecp) from=890n to=899n
-meas tran settled3 avg i(vsecp) from=1090n to=1099n
-meas tran quenched avg i(vsecp) from=530n to=549n
+meas tran kick1 avg i(vsecp) from=774n to=775n
+meas tran kick2 avg i(vsecp) from=974n to=975n
+meas tran kick3 avg i(vsecp) from=1174n to=1175n
+meas tran settled1 avg i(vsecp) from=890n to=899n
+meas tran settled2 avg i(vsecp) from=1090n to=1099n
+meas tran settled3 avg i(vsecp) from=1290n to=1299n
+meas tran quenched avg i(vsecp) from=730n to=749n
 let lsb = (settled3 - settled2)/13
 let error1 = abs(kick1 - settled1)/lsb
 let error2 = abs(kick2 - settled2)/lsb

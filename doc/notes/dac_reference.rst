@@ -40,19 +40,20 @@ Quench does not touch the reference: it opens the DAC's drain switches and
 leaves every mirror gate on dacref. The dac_recovery bench reads the
 transconductor current 25 ns after each release, just before the kick, on
 trial codes 16, 15 and 28, against its value 150 ns after the release. The
-first release is the first trial after power-up.
+first trial starts 700 ns after the supply does, as in the IP, and its
+release is the first after power-up.
 
 =========  ==================  ============  ==========  ==================
 Corner     First release (LSB) Worst (LSB)   LSB (uA)    Quenched (uA)
 =========  ==================  ============  ==========  ==================
-tt         0.021               0.024         60.8        1.07
-ss_cold    0.024               0.032         39.5        1.11
-ss_hot     0.003               0.023         50.1        1.36
-ff_cold    0.017               0.019         70.4        0.84
-ff_hot     0.012               0.012         87.8        1.93
+tt         0.022               0.024         60.8        0.61
+ss_cold    0.025               0.032         39.5        0.60
+ss_hot     0.003               0.023         50.1        0.77
+ff_cold    0.017               0.018         70.4        0.49
+ff_hot     0.012               0.012         87.8        1.60
 =========  ==================  ============  ==========  ==================
 
 The row dac_recovery holds the worst of the three at a quarter LSB.
 
-Each dac_recovery run took 17 to 23 s of CPU and each dac_reference_step run
-4 to 4.5 s.
+Each dac_recovery run took 19 to 23 s of CPU and each dac_reference_step run
+3.7 to 4.3 s.
