@@ -12,7 +12,7 @@ rir irefpin 0 1meg
 cir irefpin 0 1p
 
 * bias, reference, dac and transconductors as in the ip
-* The transconductor gates take their ac coupling from vdd, not from the tanks,
+* the transconductor gates take their ac coupling from vdd, not from the tanks,
 * so that no trial code can oscillate and the current seen is the bias alone.
 Xbias irefpin nbias casc gbias ibdet iin vdd 0 qtank_bias
 Xref dacref vdd 0 qtank_dac_reference
@@ -39,11 +39,11 @@ vsecp secp 0 0
 vsecn secn 0 0
 
 * logic pins through 200 ohm with 0.3 ns edges
-* Three trials of four 50 ns clocks: quench and code load on a falling edge,
-* release one clock later, kick 25 ns after the release. The codes 16, 15 and
+* three trials of four 50 ns clocks: quench and code load on a falling edge,
+* release one clock later, kick 25 ns after the release. the codes 16, 15 and
 * 28 are trial codes of the search, and the step to 15 switches every bit.
-* The first trial starts at 700 ns, as start rises 500 ns after the ramp and
-* passes two flops. Until then the dac is quenched at code 0.
+* the first trial starts at 700 ns, as start rises 500 ns after the ramp and
+* passes two flops. until then the dac is quenched at code 0.
 vquench quenchsrc 0 pwl(0 0 {ramp} {vdd} {start+50n} {vdd} {start+50.3n} 0 {start+200n} 0 {start+200.3n} {vdd}
 + {start+250n} {vdd} {start+250.3n} 0 {start+400n} 0 {start+400.3n} {vdd} {start+450n} {vdd} {start+450.3n} 0)
 rquench quenchsrc quench 200

@@ -21,8 +21,8 @@ meas tran before find v(xref.loop) at=299n
 meas tran after find v(xref.loop) at=495n
 meas tran highest max v(xref.loop) from=301n to=495n
 meas tran lowest min v(xref.loop) from=301n to=495n
-* The supply edge couples straight into the loop node, so its first excursion
-* is no overshoot. A ringing loop also crosses to the far side of its final
+* the supply edge couples straight into the loop node, so its first excursion
+* is no overshoot. a ringing loop also crosses to the far side of its final
 * value, and ring_pct is the smaller of the two excursions.
 let change = after - before
 let above = highest - after

@@ -13,7 +13,7 @@ XCP pbias vdd cap_cmim w=20u l=20u
 XMPA ibdet pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMPB iin pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 
-* The transconductor and cascode gate biases are rppd dividers around a replica
+* the transconductor and cascode gate biases are rppd dividers around a replica
 * diode and take no current from nbias, because the tail's kick moved nbias and
 * with it every sink, and the transconductor current with them.
 
@@ -27,7 +27,7 @@ XCF vdd gbias vdd vdd sg13_lv_pmos w=1000u l=1u ng=100
 
 * cascode gate bias: a cascode replica between two rppd, about 20 ua
 * casc rests near 50 mv at 1.08 v and follows vdd through its 10 pf at the
-* supply tone. The 10 pf holds it still against the cascodes' drain-gate
+* supply tone. the 10 pf holds it still against the cascodes' drain-gate
 * coupling, which on a 1 pf mim cap cost 4 codes of gain.
 XRC vdd hc vss rppd w=1u l=100u b=0
 XMC casc casc hc hc sg13_lv_pmos w=80u l=0.13u ng=20

@@ -11,7 +11,7 @@ XCC core vdd cap_cmim w=20u l=20u
 XN3 dacref loop vss vss sg13_lv_nmos w=20.8u l=1u ng=4
 
 * start-up
-* The pull-up draws under 1 ua for good. While loop sits low it drives the
+* the pull-up draws under 1 ua for good. while loop sits low it drives the
 * injector, which pulls current from core into loop, and the running loop
 * then holds it off.
 XSP startup vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1

@@ -1,6 +1,6 @@
 .subckt qtank_gm_dac srcp srcn dacref code0 code1 code2 code3 code4 quench vdd vss
 * reference diode, eight units
-* The mirror drains pull dacref down at every release. Eight units of diode
+* the mirror drains pull dacref down at every release. eight units of diode
 * bring it back within about 3 ns, against 9 ns for two.
 XMD dacref dacref vdd vdd sg13_lv_pmos w=192u l=0.5u ng=24
 XCR dacref vdd cap_cmim w=36.5u l=36.5u
@@ -54,7 +54,7 @@ XSDBP swb quenchb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XSDBN swb quenchb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * mirrors, 24/0.5 per unit: base of 2 units, then 1 to 16
-* Every mirror gate stays on the reference and each source is switched in its
+* every mirror gate stays on the reference and each source is switched in its
 * drain, because a mirror gate switched to vdd took 150 ns to settle again.
 XMpb dpb dacref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 XMp0 dp0 dacref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3
