@@ -55,6 +55,30 @@ Both ends of the span stay inside 60 to 300 MHz and above 12 dB. The low end
 (ff_cold) has the least gain, because the back-off of 5 codes removes 38% of
 the current there, against 20% at ss_cold.
 
+Calibration with the logic in the loop
+--------------------------------------
+
+The calibrated bench as it stands (``signoff sim signoff/qtank.toml
+calibrated --corner X``, 2026-12-24) judges validity against the zero of the
+middle band, not of the chosen band. It gave the following. Gain is from the
+pins in this bench.
+
+=========  ========================  ====  =====  ==========  =========  ======
+Corner     Trials                    Code  Valid  Gain (dB)   BW (MHz)   mW
+=========  ========================  ====  =====  ==========  =========  ======
+tt         16:0 24:1 20:1 18:0 19:0  15    1      16.8        142        7.49
+ss_cold    16:0 24:1 20:0 22:0 23:1  18    0      18.8        117        5.63
+ff_cold    16:1 8:0 12:1 10:0 11:0   7     0      15.3        179        7.45
+=========  ========================  ====  =====  ==========  =========  ======
+
+At ss_cold the lowest oscillating trial, 23, lies 2.2 codes from the middle
+band's zero (25.2) but within one code of the zero at the chosen band 14
+(22.0). At ff_cold the trial at 11 lay 0.1 code past the zero of band 5
+(10.9) and did not grow to the detector's trip level within two clocks, so
+the lowest oscillating trial, 12, lies 1.1 codes from it. The transient at tt
+took 412 s of CPU, and the whole bench with its three mismatch samples about
+1960 s.
+
 Span budget
 -----------
 
