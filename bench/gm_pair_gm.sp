@@ -2,13 +2,14 @@ transconductor pair at the calibrated current, drawn cell alone
 * serves the row gm_pair_gm of signoff/qtank_gm_pair.toml
 
 .param vdd=1.2
-.param source_current=1.0m
-.param gate_dc=0.45
-.param casc_dc=0.0
+.param source_current=1.04m
+.param gate_dc=0.269
+.param casc_dc=0.06
 
 Vdd vdd 0 {vdd}
 
-* each source fed by the dac's current, bypassed to vdd as in qtank_gm_bias
+* each source fed by the dac current at the tt calibrated code (17 units of 61 ua), bypassed to vdd
+* gate and cascode biases as qtank_bias gives them at tt
 Ip vdd srcp {source_current}
 In vdd srcn {source_current}
 Cbp srcp vdd 100p

@@ -10,12 +10,4 @@ XMN drainn_mid gaten srcn vdd sg13_lv_pmos w=160u l=0.13u ng=40
 * transconductor keeps as drain headroom at 1.08 v.
 XCP drainp casc drainp_mid drainp_mid sg13_lv_pmos w=160u l=0.13u ng=40
 XCN drainn casc drainn_mid drainn_mid sg13_lv_pmos w=160u l=0.13u ng=40
-
-* estimated wire loads, with the cascode n-well on its source
-Cwp drainp_mid vss 50f
-Cwn drainn_mid vss 50f
-Cwgp gatep vss 15f
-Cwgn gaten vss 15f
-Cwdp drainp vss 15f
-Cwdn drainn vss 15f
 .ends

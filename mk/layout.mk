@@ -1,4 +1,4 @@
-LAYOUT_CELLS := qtank_input_pair
+LAYOUT_CELLS := qtank_input_pair qtank_gm_pair
 
 .PHONY: layout layout-png extract
 
