@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/qtank.toml
 
-.PHONY: all setup build calibrated check test signoff clean
+.PHONY: all setup build calibrated mismatch check test signoff clean
 
 all: build
 
@@ -14,6 +14,10 @@ build: rtl
 
 calibrated: setup build
 	signoff sim $(CONFIG) calibrated --corner tt
+
+# twenty fixed seeds of the calibrated bench at typical, two runs at a time; not part of CI
+mismatch: setup build
+	signoff sim $(CONFIG) calibrated --corner tt --samples 20 -j 2 --out build/mismatch
 
 test: setup build
 	$(PYTHON) -m pytest -q tests

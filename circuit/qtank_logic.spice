@@ -9,7 +9,10 @@ aout [code4_d code3_d code2_d code1_d code0_d quench_d kick_d strobe_d done_d]
 
 * The two input levels are equal: between them the bridge gives X, and a clock passing
 * 0, X, 1 would be two rising edges to Icarus.
-.model qtank_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+* The input delay is 1 ps, because Icarus runs ahead to each input event and cannot be
+* taken back: a step that ngspice rejects after it, more likely the longer the step into
+* the event, is reported as a time reversal and leaves the logic a few ps ahead.
+.model qtank_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * The path is relative to the folder that ngspice runs in, because d_cosim opens it from there.
 * ngspice lowercases this line, quoted strings too, so it can hold neither $ROOT nor a path with capitals.

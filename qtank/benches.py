@@ -1,53 +1,132 @@
+import re
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import decks, measure, ngspice, tank
+from . import measure, ngspice, tank
+from .schedule import CODE_BITS, MARGIN, SOURCE_OHM, TARGET_HZ, Schedule
 from .spice_io import read_wrdata
 
-MIDDLE_BAND = 8
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+IDLE_FLOOR_V = 0.02
+
+# The idle check takes steps up to a sixth of a period at the top of its band:
+# a spline through six points a period reads the amplitude within 2%, well
+# inside the 5% fall that the check allows, and the calibrated transient's
+# 50 ps step limit then holds for it.
+IDLE_STEP_FRACTION = 1 / 6
+
+# spectral windows keep the step control of the first cut: 20 ps, reltol 1e-4
+# and the default abstol and vntol
+SPECTRAL_STEP = {"max_step": 20e-12, "tolerance": 1e-4, "current_tolerance": 1e-12, "voltage_tolerance": 1e-6}
+CARRIER_DBM = -30.0
+BURST_EMF_V = 5e-3
+
+# Nodes compared between the AC and the transient netlists before start. At
+# tt they agree within 0.15 mV, while another mismatch draw moves nbias by
+# about 1 mV and dacref by about 3 mV. The input gates are left out, because
+# they are still settling when start rises.
+RESET_NODES = ["thr", "dacref", "nbias"]
+RESET_AGREEMENT_V = 0.3e-3
+
+DRAWN_CELLS = ["qtank_input_pair", "qtank_gm_pair"]
+
+TRANSIENT_VECTORS = [
+    "v(outp)", "v(outn)", "v(vdd)", "i(vamm)", "v(done)",
+    "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)",
+    "v(xdut.quench)", "v(xdut.kick)", "v(xdut.strobe)", "v(xdut.osc)",
+    "v(xdut.lc0)", "v(xdut.lc1)", "v(xdut.lc2)", "v(xdut.lc3)", "v(xdut.lc4)",
+] + [f"v(xdut.xana.{node})" for node in RESET_NODES]
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def available_dbm_to_emf(dbm):
+    """Peak differential EMF of a 100 ohm source with that available power."""
+    power = 1e-3 * 10 ** (dbm / 10)
+    return float(np.sqrt(8 * SOURCE_OHM * power))
+
+
 def tank_zin(corner):
     """Re(Zin) of one active inductor at 2.4 GHz against the gain code."""
+    sweep = tank.Sweep()
+    band = tank.MIDDLE_BAND
     codes = list(range(0, 32, 4))
     branch = "l.xdut.xtp.l1#branch"
-    runs = [("cm", MIDDLE_BAND, code) for code in codes]
-    deck = decks.analog_ac_deck(corner, runs, sweep=(2.3e9, 2.5e9, 21), vectors=["v(vdd)", branch])
-    ngspice.run(deck, corner.folder, "tank_zin")
+    sweep.run(corner, "tank_zin", tank.plan(band, band, codes[0], codes[-1], 4, zin=1,
+                                             sweep=(2.3e9, 2.5e9, 21)))
     resistance = []
     for code in codes:
-        table = read_wrdata(corner.folder / f"ac_cm_{MIDDLE_BAND}_{code}.txt",
-                            ["v(outp)", "v(vdd)", branch], complex_values=True)
+        table = read_wrdata(corner.folder / f"zin_{band}_{code}.txt", ["v(outp)", "v(vdd)", branch],
+                            complex_values=True)
         zin = (table["v(outp)"] - table["v(vdd)"]) / table[branch]
-        resistance.append(float(np.interp(decks.TARGET_HZ, table["frequency"], zin.real)))
+        resistance.append(float(np.interp(TARGET_HZ, table["frequency"], zin.real)))
         print(f"note: code {code} re_zin {resistance[-1]:.3f} ohm")
     steps = np.diff(resistance)
     figure("re_zin_code0_ohm", resistance[0])
     figure("re_zin_code28_ohm", resistance[-1])
     figure("re_zin_fall_ohm", resistance[0] - resistance[-1])
     figure("monotonic", int(np.all(steps < 0)))
+    figure("ac_cpu_s", sweep.cpu)
+
+
+@dataclass
+class Prediction:
+    """The sweep at the middle band and the band peaks at the code it predicts."""
+    damping: tank.Damping
+    code: int
+    peaks: list
+
+
+def predict(corner, sweep):
+    damping = tank.damping_sweep(corner, tank.MIDDLE_BAND, tank.CODES, sweep)
+    code = tank.operating_code(damping)
+    peaks = tank.band_sweep(corner, code, sweep)
+    print(f"note: at band {tank.MIDDLE_BAND} zero damping at code {damping.common_zero:.2f} (common) and "
+          f"{damping.differential_zero:.2f} (differential)")
+    return Prediction(damping, code, peaks)
+
+
+def band_choice(corner, sweep, prediction, target=TARGET_HZ):
+    """The band whose peak lies nearest the target, and both modes swept
+    again there near the predicted zero."""
+    band = tank.choose_band(prediction.peaks, target)
+    damping = tank.near_zero(corner, band, prediction.damping, sweep)
+    print(f"note: band {band} peaks at {prediction.peaks[band].frequency / 1e6:.1f} MHz at code "
+          f"{prediction.code}; there zero damping at code {zero_text(damping, damping.common_zero, damping.common_found)} "
+          f"(common) and {zero_text(damping, damping.differential_zero, damping.differential_found)} (differential) "
+          f"over codes {damping.codes[0]} to {damping.codes[-1]}")
+    return band, damping
+
+
+def zero_text(damping, zero, found):
+    if found:
+        return f"{zero:.2f}"
+    return f"above {damping.codes[-1]}" if zero > damping.codes[-1] else f"below {damping.codes[0]}"
+
+
+def zero_figures(damping, common_name):
+    if damping.common_found:
+        figure(common_name, damping.common_zero)
+    if damping.differential_found:
+        figure("differential_zero_code", damping.differential_zero)
 
 
 def dac(corner):
-    """Zero-damping codes of both modes and the damping per code at the middle band."""
-    damping = tank.damping_sweep(corner, MIDDLE_BAND)
-    common = np.array(damping.common)
-    slope = -np.polyfit(damping.codes, common, 1)[0]
-    figure("threshold_code", damping.common_zero)
-    figure("differential_zero_code", damping.differential_zero)
+    """Zero-damping codes of both modes and the damping per code at the band in use."""
+    sweep = tank.Sweep()
+    prediction = predict(corner, sweep)
+    band, damping = band_choice(corner, sweep, prediction)
+    slope = -np.polyfit(damping.codes, damping.common, 1)[0]
+    figure("band", band)
+    zero_figures(damping, "threshold_code")
     figure("operating_code", tank.operating_code(damping))
     figure("sigma_per_code_per_us", slope * 1e-6)
-
-
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-IDLE_FLOOR_V = 0.02
+    figure("ac_cpu_s", sweep.cpu)
 
 
 def crossings(t, v, level, rising=True):
@@ -81,23 +160,22 @@ class Calibration:
 
 def read_calibration(t, table, corner, schedule):
     vdd = corner.vdd
-    period = 1 / decks.CLOCK_HZ
+    period = schedule.period
     done_edges = crossings(t, table["v(done)"], vdd / 2)
     if done_edges.size == 0:
         return Calibration(float("inf"), -1, [], float("inf"), False)
     done_time = float(done_edges[0])
-    first_edge = period / 2
-    edges = np.arange(first_edge, done_time + period, period)
+    edges = np.arange(schedule.first_edge, done_time + period, period)
     cycles = int(np.count_nonzero((edges > schedule.start) & (edges <= done_time)))
     trials = []
     for strobe in crossings(t, table["v(xdut.strobe)"], vdd / 2):
         if strobe > done_time:
             break
-        trial_code = word_at(t, table, [f"v(xdut.lc{bit})" for bit in range(decks.CODE_BITS)], strobe, vdd)
+        trial_code = word_at(t, table, [f"v(xdut.lc{bit})" for bit in range(CODE_BITS)], strobe, vdd)
         oscillates = level_at(t, table["v(xdut.osc)"], strobe + period / 4) > vdd / 2
         trials.append((trial_code, oscillates))
     when = schedule.idle_end
-    pins = [f"v(code{bit})" for bit in range(decks.CODE_BITS)]
+    pins = [f"v(code{bit})" for bit in range(CODE_BITS)]
     levels = [level_at(t, table[name], when) for name in pins]
     rails_ok = all(level < 0.1 * vdd or level > 0.9 * vdd for level in levels)
     code = word_at(t, table, pins, when, vdd)
@@ -114,31 +192,13 @@ def idle_oscillation(t, table, schedule, frequency):
     }
     found = []
     for name, signal in signals.items():
-        result = measure.sustained_oscillation(t, signal, start, stop, frequency, IDLE_FLOOR_V)
+        result = measure.sustained_oscillation(t, signal, start, stop, frequency, IDLE_FLOOR_V,
+                                               step_fraction=IDLE_STEP_FRACTION)
         print(f"note: idle {name} swing {result.start_amplitude * 1e3:.3f} to "
               f"{result.end_amplitude * 1e3:.3f} mV")
         if result.sustained:
             found.append(name)
     return found
-
-
-def band_choice(corner):
-    damping = tank.damping_sweep(corner, MIDDLE_BAND)
-    target_code = tank.operating_code(damping)
-    peaks = tank.band_sweep(corner, target_code)
-    band = tank.choose_band(peaks)
-    print(f"note: zero damping at code {damping.common_zero:.2f} (common) and "
-          f"{damping.differential_zero:.2f} (differential); band {band} peaks at "
-          f"{peaks[band].frequency / 1e6:.1f} MHz at code {target_code}")
-    return damping, band
-
-
-def calibrate(corner, band, schedule, rf_lines, tone_vpp=0.0, name="transient", ramp=None):
-    deck = decks.top_transient_deck(corner, band, schedule, rf_lines, tone_vpp=tone_vpp, ramp=ramp)
-    _, cpu = ngspice.run(deck, corner.folder, name)
-    print(f"note: {name} took {cpu:.0f} s of cpu")
-    table = read_wrdata(corner.folder / "transient.txt", decks.TRANSIENT_VECTORS)
-    return table["time"], table, cpu
 
 
 def validity(calibration, damping, oscillating, schedule):
@@ -151,11 +211,11 @@ def validity(calibration, damping, oscillating, schedule):
     if lowest is None:
         reasons.append("no trial oscillated")
     else:
-        if calibration.code != lowest - decks.MARGIN:
+        if calibration.code != lowest - MARGIN:
             reasons.append(f"code {calibration.code} is not {lowest} less the margin")
         if abs(lowest - damping.lower_zero) > 1:
             reasons.append(f"lowest oscillating trial {lowest} is more than one code from the "
-                           f"zero damping at {damping.lower_zero:.2f}")
+                           f"zero damping at {damping.lower_zero:.2f} at band {damping.band}")
     if oscillating:
         reasons.append("sustained oscillation after done: " + ", ".join(oscillating))
     for reason in reasons:
@@ -163,19 +223,63 @@ def validity(calibration, damping, oscillating, schedule):
     return int(not reasons)
 
 
-def final_ac(corner, band, code):
-    runs = [("gain", band, code)]
-    deck = decks.analog_ac_deck(corner, runs, sweep=(1.9e9, 2.9e9, 1001), noise=(band, code))
-    log, _ = ngspice.run(deck, corner.folder, "final_ac")
+def transient(corner, band, schedule, name="transient", **values):
+    """The calibrated deck at this band and schedule; values set its other parameters."""
+    parameters = schedule.parameters()
+    parameters.update(band=band, carrier_emf=available_dbm_to_emf(CARRIER_DBM))
+    parameters.update(values)
+    log, cpu = ngspice.run_deck("calibrated.sp", corner, name, parameters)
+    steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    rejected = re.search(r"Rejected timepoints\s*=\s*(\d+)", log)
+    print(f"note: {name} took {cpu:.0f} s of cpu, {steps.group(1) if steps else '?'} steps accepted and "
+          f"{rejected.group(1) if rejected else '?'} rejected")
+    table = read_wrdata(corner.folder / "transient.txt", TRANSIENT_VECTORS)
+    return table["time"], table, cpu
+
+
+@dataclass
+class FinalAC:
+    freq: np.ndarray
+    h: np.ndarray
+    nf: float
+    reset_point: list
+    headroom: float
+
+
+def final_ac(corner, band, code, sweep):
+    """Gain from the source EMF, noise figure and operating points at the found code."""
+    log = sweep.run(corner, f"final_band{band}_code{code}",
+                    tank.plan(band, band, code, code, gain=1, final=1, sweep=(1.9e9, 2.9e9, 1001)))
     freq, h = tank.gain_response(corner.folder, band, code)
-    _, table = tank.response(corner.folder, "gain", band, code)
-    emf_gain = table["v(outp)"] - table["v(outn)"]
-    noise = read_wrdata(corner.folder / "noise_spectrum.txt", ["onoise_spectrum"])
-    onoise = float(np.interp(decks.TARGET_HZ, noise["frequency"], noise["onoise_spectrum"]))
-    gain_emf = float(np.interp(decks.TARGET_HZ, freq, np.abs(emf_gain)))
-    source = 4 * BOLTZMANN * T0 * decks.SOURCE_OHM * gain_emf ** 2
-    nf = measure.noise_figure_db(np.sqrt(onoise ** 2 + source), gain_emf, decks.SOURCE_OHM, T0)
-    return freq, h, nf
+    noise = read_wrdata(corner.folder / f"noise_{band}_{code}.txt", ["onoise_spectrum"])
+    onoise = float(np.interp(TARGET_HZ, noise["frequency"], noise["onoise_spectrum"]))
+    gain_emf = float(np.interp(TARGET_HZ, freq, np.abs(h)))
+    source = 4 * BOLTZMANN * T0 * SOURCE_OHM * gain_emf ** 2
+    nf = measure.noise_figure_db(np.sqrt(onoise ** 2 + source), gain_emf, SOURCE_OHM, T0)
+    reset_point = ngspice.tagged(log, "reset_point_v")[0]
+    devices = ngspice.tagged(log, "gm_positive_v") + ngspice.tagged(log, "gm_negative_v")
+    headroom = min(vsd - vdsat for vsd, vdsat in devices)
+    for name, (vsd, vdsat) in zip(("XMP", "XMN"), devices):
+        print(f"note: xgm {name} V_SD {vsd * 1e3:.1f} mV, V_dsat {vdsat * 1e3:.1f} mV")
+    return FinalAC(freq, h, nf, reset_point, headroom)
+
+
+def check_reset_agreement(t, table, schedule, final):
+    """Fail the run when the AC and the transient netlists hold different
+    circuits: the operating point before start (code 0, quenched) must
+    agree. The transient's values are averaged over the 100 ns before start,
+    five periods of the logic ripple and one of the supply tone."""
+    window = (t >= schedule.start - 100e-9) & (t <= schedule.start)
+    span = t[window][-1] - t[window][0]
+    for node, ac_value in zip(RESET_NODES, final.reset_point):
+        transient_value = float(np.trapezoid(table[f"v(xdut.xana.{node})"][window], t[window]) / span)
+        difference = transient_value - ac_value
+        print(f"note: {node} before start {transient_value * 1e3:.3f} mV in the transient, "
+              f"{ac_value * 1e3:.3f} mV in AC")
+        if abs(difference) > RESET_AGREEMENT_V:
+            raise ngspice.SimulationError(
+                f"{node} before start differs by {difference * 1e3:.3f} mV between the AC and the "
+                "transient netlists, so they do not hold the same circuit")
 
 
 @dataclass
@@ -183,33 +287,31 @@ class Judged:
     """A calibration run with the AC and checks at the code that it found."""
     t: np.ndarray
     table: dict
-    cpu: float
-    calibration: object
-    freq: np.ndarray
-    h: np.ndarray
-    nf: float
+    transient_cpu: float
+    calibration: Calibration
+    final: FinalAC
     peak: object
     bandwidth: object
     valid: int
 
 
-def calibrate_and_judge(corner, band, damping, schedule, rf, ramp=None):
+def calibrate_and_judge(corner, band, damping, schedule, sweep, name="transient", **values):
     """Calibration with the logic in the loop, then AC and .noise at the code
     that it found, the idle check and the verdict on validity."""
-    t, table, cpu = calibrate(corner, band, schedule, rf, ramp=ramp)
+    t, table, cpu = transient(corner, band, schedule, name, **values)
     calibration = read_calibration(t, table, corner, schedule)
-    print("note: trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
-    freq, h, nf = final_ac(corner, band, max(calibration.code, 0))
-    peak = measure.peak(freq, h)
+    print(f"note: {name} trials " + ", ".join(f"{code}:{int(osc)}" for code, osc in calibration.trials))
+    final = final_ac(corner, band, max(calibration.code, 0), sweep)
+    check_reset_agreement(t, table, schedule, final)
+    peak = measure.peak(final.freq, final.h)
     oscillating = idle_oscillation(t, table, schedule, peak.frequency)
     valid = validity(calibration, damping, oscillating, schedule)
-    return Judged(t, table, cpu, calibration, freq, h, nf, peak, bandwidth_mhz(freq, h), valid)
+    return Judged(t, table, cpu, calibration, final, peak, bandwidth_mhz(final.freq, final.h), valid)
 
 
 def bandwidth_mhz(freq, h):
     """The -3 dB bandwidth in MHz, or None with a note when a half-power
-    point lies off the sweep; the bench then prints no bandwidth, and its
-    row fails as not measured."""
+    point lies off the sweep; its row then fails as not measured."""
     try:
         return measure.peak_and_bandwidth(freq, h).bandwidth / 1e6
     except ValueError as error:
@@ -217,78 +319,72 @@ def bandwidth_mhz(freq, h):
         return None
 
 
-def bandwidth_figure(value):
-    if value is not None:
-        figure("bw_mhz", value)
+def publish(valid, judged):
+    """Figures that rows judge after calibration, each given as a function
+    that measures it. They are measured and printed only after a valid
+    calibration, so that an IP that never calibrated fails them as not
+    measured."""
+    if not valid:
+        names = ", ".join(name for name, _ in judged)
+        print(f"note: calibration not valid, so these are not measured: {names}")
+        return
+    for name, measured in judged:
+        value = measured()
+        if value is not None:
+            figure(name, value)
+
+
+def extracted_cells(corner, cells=DRAWN_CELLS):
+    """How many of the drawn cells the netlist holds in another form than
+    their schematics, that is, extracted."""
+    netlist = ngspice.subcircuits(corner.netlist.read_text())
+    count = 0
+    for cell in cells:
+        if cell not in netlist:
+            raise ngspice.SimulationError(f"{corner.netlist} holds no {cell}")
+        schematic = ngspice.subcircuits((ngspice.ROOT / "circuit" / f"{cell}.spice").read_text())
+        count += int(netlist[cell] != schematic.get(cell))
+    return count
 
 
 def calibrated(corner):
-    """Band choice, calibration with the logic in the loop, idle, burst and
-    ring-down, then AC and .noise at the final code."""
-    damping, band = band_choice(corner)
-    schedule = decks.Schedule()
-    amplitude = 10e-3 / 2 / 2
-    rf = (decks.burst("ep", "emfp", amplitude, decks.TARGET_HZ, schedule.idle_end, schedule.burst_end),
-          decks.burst("en", "emfn", -amplitude, decks.TARGET_HZ, schedule.idle_end, schedule.burst_end))
-    run = calibrate_and_judge(corner, band, damping, schedule, rf)
+    """Band choice, calibration from power-up with a carrier at the input,
+    idle, burst and ring-down, then AC and .noise at the final code."""
+    sweep = tank.Sweep()
+    prediction = predict(corner, sweep)
+    band, damping = band_choice(corner, sweep, prediction)
+    schedule = Schedule()
+    run = calibrate_and_judge(corner, band, damping, schedule, sweep, burst_emf=BURST_EMF_V)
     t, table, calibration, peak = run.t, run.table, run.calibration, run.peak
-    power = measure.power_mw(t, table["i(vamm)"], table["v(vdd)"], schedule.done_by, schedule.idle_end)
-    residual = measure.ringdown_residual(t, table["v(outp)"] - table["v(outn)"],
-                                         schedule.burst_end + 150e-9, schedule.burst_end + 350e-9)
+    final = run.final
 
     figure("cycles", calibration.cycles)
     figure("valid", run.valid)
     figure("code", calibration.code)
     figure("band", band)
-    figure("common_zero_code", damping.common_zero)
-    figure("differential_zero_code", damping.differential_zero)
-    figure("power_mw", power)
-    figure("residual_mv", residual * 1e3)
-    figure("gain_db", measure.gain_at(run.freq, run.h, decks.TARGET_HZ))
-    figure("peak_gain_db", peak.gain_db)
-    bandwidth_figure(run.bandwidth)
-    figure("peak_mhz", peak.frequency / 1e6)
-    figure("nf_db", run.nf)
-    figure("transient_cpu_s", run.cpu)
-
-
-def cal_with_carrier(corner):
-    """Calibration with a -30 dBm carrier at 2.4 GHz from time zero to the end
-    of calibration, then the idle checks and AC at the code it found. The
-    carrier stops at done so that the idle check sees a silent input."""
-    damping, band = band_choice(corner)
-    schedule = decks.Schedule(tail=0.0)
-    amplitude = available_dbm_to_emf(CARRIER_DBM) / 2
-    rf = (decks.burst("ep", "emfp", amplitude, decks.TARGET_HZ, 0.0, schedule.done_by),
-          decks.burst("en", "emfn", -amplitude, decks.TARGET_HZ, 0.0, schedule.done_by))
-    run = calibrate_and_judge(corner, band, damping, schedule, rf)
-    figure("valid", run.valid)
-    figure("code", run.calibration.code)
-    figure("gain_db", measure.gain_at(run.freq, run.h, decks.TARGET_HZ))
-    bandwidth_figure(run.bandwidth)
-
-
-SUPPLY_RAMP_S = 100e-9
-START_WAIT_S = 500e-9
-
-
-def supply_ramp(corner):
-    """Supply and iref ramp from zero over 100 ns, and start rises the
-    shortest allowed wait after they arrive; then the checks of a calibration."""
-    damping, band = band_choice(corner)
-    schedule = decks.Schedule(tail=0.0, start=SUPPLY_RAMP_S + START_WAIT_S)
-    rf = ("vep emfp 0 dc 0", "ven emfn 0 dc 0")
-    run = calibrate_and_judge(corner, band, damping, schedule, rf, ramp=SUPPLY_RAMP_S)
-    figure("valid", run.valid)
-    figure("code", run.calibration.code)
-    figure("cycles", run.calibration.cycles)
+    zero_figures(damping, "common_zero_code")
+    figure("extracted_cells", extracted_cells(corner))
+    publish(run.valid, [
+        ("power_mw", lambda: measure.power_mw(t, table["i(vamm)"], table["v(vdd)"], schedule.done_by,
+                                              schedule.idle_end)),
+        ("residual_mv", lambda: 1e3 * measure.ringdown_residual(
+            t, table["v(outp)"] - table["v(outn)"], schedule.burst_end + 150e-9, schedule.burst_end + 350e-9)),
+        ("gain_db", lambda: measure.gain_at(final.freq, final.h, TARGET_HZ)),
+        ("peak_gain_db", lambda: peak.gain_db),
+        ("bw_mhz", lambda: run.bandwidth),
+        ("peak_mhz", lambda: peak.frequency / 1e6),
+        ("nf_db", lambda: final.nf),
+        ("gm_headroom_mv", lambda: final.headroom * 1e3),
+    ])
+    figure("transient_cpu_s", run.transient_cpu)
+    figure("ac_cpu_s", sweep.cpu)
 
 
 def band(corner):
     """Peak frequency over the 16 band codes at the operating code."""
-    damping = tank.damping_sweep(corner, MIDDLE_BAND)
-    peaks = tank.band_sweep(corner, tank.operating_code(damping))
-    frequencies = np.array([peak.frequency for peak in peaks])
+    sweep = tank.Sweep()
+    prediction = predict(corner, sweep)
+    frequencies = np.array([peak.frequency for peak in prediction.peaks])
     for code, frequency in enumerate(frequencies):
         print(f"note: band {code} peaks at {frequency / 1e6:.1f} MHz")
     steps = np.diff(frequencies)
@@ -297,90 +393,82 @@ def band(corner):
     figure("step_mhz", steps.max() / 1e6)
     figure("lowest_mhz", frequencies[0] / 1e6)
     figure("highest_mhz", frequencies[-1] / 1e6)
-
-
-def carrier_lines(amplitude, frequencies, start):
-    """Differential EMF of one or more tones from start on, each of the given
-    peak amplitude (differential)."""
-    terms = " + ".join(f"sin(6.283185307179586 * {frequency} * (time - {start}))" for frequency in frequencies)
-    positive = f"bep emfp 0 v = (time > {start}) ? {amplitude / 2} * ({terms}) : 0"
-    negative = f"ben emfn 0 v = (time > {start}) ? {-amplitude / 2} * ({terms}) : 0"
-    return positive, negative
-
-
-def available_dbm_to_emf(dbm):
-    """Peak differential EMF of a 100 ohm source with that available power."""
-    power = 1e-3 * 10 ** (dbm / 10)
-    return np.sqrt(8 * decks.SOURCE_OHM * power)
-
-
-CARRIER_DBM = -30.0
+    figure("ac_cpu_s", sweep.cpu)
 
 
 def supply_tone(corner):
     """Calibration under a 20 mVpp 10 MHz supply tone, then a -40 dBm carrier."""
-    damping, chosen = band_choice(corner)
+    sweep = tank.Sweep()
+    prediction = predict(corner, sweep)
+    chosen, damping = band_choice(corner, sweep, prediction)
     window = 400e-9
     settle = 100e-9
-    schedule = decks.Schedule(tail=settle + window)
-    rf = carrier_lines(available_dbm_to_emf(-40), [decks.TARGET_HZ], schedule.idle_end)
-    t, table, _ = calibrate(corner, chosen, schedule, rf, tone_vpp=20e-3)
-    calibration = read_calibration(t, table, corner, schedule)
-    print(f"note: calibrated to code {calibration.code} under the tone")
+    schedule = Schedule(tail=settle + window)
+    run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, tone_vpp=20e-3,
+                              burst_emf=available_dbm_to_emf(-40), burst_off=schedule.stop, **SPECTRAL_STEP)
     start = schedule.idle_end + settle
-    sideband = measure.sidebands_dbc(t, table["v(outp)"] - table["v(outn)"], decks.TARGET_HZ, 10e6,
-                                     start, start + window)
-    figure("sideband_dbc", sideband)
-    figure("code", calibration.code)
+    output = run.table["v(outp)"] - run.table["v(outn)"]
+    figure("valid", run.valid)
+    figure("code", run.calibration.code)
+    publish(run.valid, [("sideband_dbc", lambda: measure.sidebands_dbc(run.t, output, TARGET_HZ, 10e6,
+                                                                       start, start + window))])
+    figure("transient_cpu_s", run.transient_cpu)
+    figure("ac_cpu_s", sweep.cpu)
 
 
 def band_edges(corner):
     """Calibrated gain at 2.3 and 2.5 GHz, each at the band chosen for it."""
-    damping = tank.damping_sweep(corner, MIDDLE_BAND)
-    peaks = tank.band_sweep(corner, tank.operating_code(damping))
+    sweep = tank.Sweep()
+    prediction = predict(corner, sweep)
+    cpu = 0.0
     for target, label in ((2.3e9, "gain_2g3_db"), (2.5e9, "gain_2g5_db")):
-        chosen = tank.choose_band(peaks, target)
-        schedule = decks.Schedule(tail=0.0)
-        rf = ("vep emfp 0 dc 0", "ven emfn 0 dc 0")
-        t, table, _ = calibrate(corner, chosen, schedule, rf, name=f"transient_{label}")
-        calibration = read_calibration(t, table, corner, schedule)
-        freq, h, _ = final_ac(corner, chosen, max(calibration.code, 0))
-        print(f"note: {label} at band {chosen}, code {calibration.code}")
-        figure(label, measure.gain_at(freq, h, target))
+        chosen, damping = band_choice(corner, sweep, prediction, target)
+        schedule = Schedule(tail=0.0)
+        run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, name=f"transient_{label}",
+                                  burst_emf=0)
+        cpu += run.transient_cpu
+        print(f"note: {label} at band {chosen}, code {run.calibration.code}")
+        final = run.final
+        publish(run.valid, [(label, lambda: measure.gain_at(final.freq, final.h, target))])
+    figure("transient_cpu_s", cpu)
+    figure("ac_cpu_s", sweep.cpu)
 
 
 def two_tone(corner):
     """Two tones at 2.395 and 2.405 GHz after calibration, at two levels."""
-    damping, chosen = band_choice(corner)
+    sweep = tank.Sweep()
+    prediction = predict(corner, sweep)
+    chosen, damping = band_choice(corner, sweep, prediction)
     window = 400e-9
     settle = 100e-9
     levels = [-50.0, -45.0]
     tones = [2.395e9, 2.405e9]
     products = [2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]
-    schedule = decks.Schedule(tail=len(levels) * (settle + window))
+    schedule = Schedule(tail=len(levels) * (settle + window))
     start = schedule.idle_end
-    terms = []
-    for index, level in enumerate(levels):
-        begin = start + index * (settle + window)
-        end = begin + settle + window
-        amplitude = available_dbm_to_emf(level)
-        tone_sum = " + ".join(f"sin(6.283185307179586 * {tone} * time)" for tone in tones)
-        terms.append(f"((time > {begin} && time <= {end}) ? {amplitude / 2} : 0) * ({tone_sum})")
-    drive = " + ".join(terms)
-    rf = (f"bep emfp 0 v = {drive}", f"ben emfn 0 v = -({drive})")
-    t, table, _ = calibrate(corner, chosen, schedule, rf)
-    output = table["v(outp)"] - table["v(outn)"]
-    fundamental, intermod = [], []
-    for index in range(len(levels)):
-        begin = start + index * (settle + window) + settle
-        powers = measure.tone_powers(t, output, tones + products, 5e3, begin, begin + window)
-        fundamental.append(float(np.mean(powers[:2])))
-        intermod.append(float(np.max(powers[2:])))
-    figure("iip3_dbm", measure.iip3_dbm(levels, fundamental, intermod))
+    run = calibrate_and_judge(
+        corner, chosen, damping, schedule, sweep, burst_emf=0,
+        pair_first_emf=available_dbm_to_emf(levels[0]), pair_second_emf=available_dbm_to_emf(levels[1]),
+        pair_low_hz=tones[0], pair_high_hz=tones[1], pair_on=start, pair_step=start + settle + window,
+        pair_off=schedule.stop, **SPECTRAL_STEP)
+    output = run.table["v(outp)"] - run.table["v(outn)"]
+
+    def iip3():
+        fundamental, intermod = [], []
+        for index in range(len(levels)):
+            begin = start + index * (settle + window) + settle
+            powers = measure.tone_powers(run.t, output, tones + products, 5e3, begin, begin + window)
+            fundamental.append(float(np.mean(powers[:2])))
+            intermod.append(float(np.max(powers[2:])))
+        return measure.iip3_dbm(levels, fundamental, intermod)
+
+    figure("valid", run.valid)
+    publish(run.valid, [("iip3_dbm", iip3)])
+    figure("transient_cpu_s", run.transient_cpu)
+    figure("ac_cpu_s", sweep.cpu)
 
 
-BENCHES = {"tank": tank_zin, "dac": dac, "calibrated": calibrated,
-           "cal_with_carrier": cal_with_carrier, "supply_ramp": supply_ramp, "band": band,
+BENCHES = {"tank": tank_zin, "dac": dac, "calibrated": calibrated, "band": band,
            "supply_tone": supply_tone, "band_edges": band_edges, "two_tone": two_tone}
 
 

@@ -199,7 +199,7 @@ def ringdown_residual(t, v, t_start, t_stop):
 
 
 def sustained_oscillation(t, v, t_start, t_stop, f0, min_amplitude,
-                          periods=8, tolerance=0.05, band=0.2):
+                          periods=8, tolerance=0.05, band=0.2, step_fraction=STEP_FRACTION):
     """Whether v holds an oscillation within +-band of f0 that neither dies nor stays below the floor.
 
     The amplitude is that of the largest sine fitted over the first and over
@@ -207,6 +207,8 @@ def sustained_oscillation(t, v, t_start, t_stop, f0, min_amplitude,
     slope. The end amplitude
     must reach min_amplitude and at least (1 - tolerance) of the start, so
     that a steady limit cycle with a little numerical jitter still counts.
+    The largest transient step allowed is step_fraction of a period at the
+    top of the band.
     """
     t, v = _signal(t, v)
     f0 = _scalar(f0, "f0", positive=True)
@@ -217,8 +219,8 @@ def sustained_oscillation(t, v, t_start, t_stop, f0, min_amplitude,
     if t_stop - t_start < 2 * length:
         raise ValueError(f"window of {t_stop - t_start:g} s is shorter than 2 x {periods} periods")
 
-    start = _sine_amplitude(t, v, t_start, t_start + length, f0, band)
-    end = _sine_amplitude(t, v, t_stop - length, t_stop, f0, band)
+    start = _sine_amplitude(t, v, t_start, t_start + length, f0, band, step_fraction)
+    end = _sine_amplitude(t, v, t_stop - length, t_stop, f0, band, step_fraction)
     sustained = end >= min_amplitude and end >= (1 - tolerance) * start
     return Oscillation(bool(sustained), float(start), float(end))
 
@@ -409,16 +411,16 @@ def _window(t, v, t_start, t_stop):
     return times, values
 
 
-def _check_step(times, f_max):
+def _check_step(times, f_max, fraction=STEP_FRACTION):
     step = np.max(np.diff(times))
-    if step > STEP_FRACTION / f_max:
+    if step > fraction / f_max:
         raise ValueError(
-            f"time step {step:g} s is too coarse for {f_max:g} Hz (limit {STEP_FRACTION / f_max:g} s)")
+            f"time step {step:g} s is too coarse for {f_max:g} Hz (limit {fraction / f_max:g} s)")
 
 
-def _uniform(t, v, t_start, t_stop, f_max, points_per_period=32):
+def _uniform(t, v, t_start, t_stop, f_max, points_per_period=32, step_fraction=STEP_FRACTION):
     times, _ = _window(t, v, t_start, t_stop)
-    _check_step(times, f_max)
+    _check_step(times, f_max, step_fraction)
     points = max(int(math.ceil(points_per_period * f_max * (t_stop - t_start))), 64)
     grid = t_start + np.arange(points) * (t_stop - t_start) / points
 
@@ -430,8 +432,8 @@ def _uniform(t, v, t_start, t_stop, f_max, points_per_period=32):
     return grid, spline(grid)
 
 
-def _sine_amplitude(t, v, t_start, t_stop, f0, band):
-    grid, values = _uniform(t, v, t_start, t_stop, f0 * (1 + band))
+def _sine_amplitude(t, v, t_start, t_stop, f0, band, step_fraction=STEP_FRACTION):
+    grid, values = _uniform(t, v, t_start, t_stop, f0 * (1 + band), step_fraction=step_fraction)
     centred = grid - 0.5 * (t_start + t_stop)
     best = 0.0
     for frequency in np.linspace(1 - band, 1 + band, 41) * f0:

@@ -74,27 +74,61 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def link_logic(folder):
-    """d_cosim opens build/rtl/qtank_cal.vvp relative to the run folder."""
-    built = ROOT / "build" / "rtl"
-    if not (built / "qtank_cal.vvp").is_file():
-        raise SimulationError(f"{built / 'qtank_cal.vvp'} does not exist (run 'make rtl')")
-    link = folder / "build" / "rtl"
-    link.parent.mkdir(parents=True, exist_ok=True)
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(built)
+BENCH = ROOT / "bench"
+PARAMETER = re.compile(r"^(\.param\s+)(\w+)(\s*=\s*)(\S+)(.*)$", re.IGNORECASE)
 
 
-def run(deck, folder, name, timeout_s=3600):
-    """Run one batch deck in folder and return its log text and CPU seconds."""
-    folder = Path(folder)
+def fill_parameters(text, values):
+    """The deck text with the given .param lines set to new values. A name
+    that the deck does not define is an error, so that a misspelt setting
+    cannot pass unnoticed."""
+    remaining = dict(values)
+    lines = []
+    for line in text.splitlines():
+        match = PARAMETER.match(line)
+        if match and match.group(2) in remaining:
+            value = remaining.pop(match.group(2))
+            line = f"{match.group(1)}{match.group(2)}{match.group(3)}{value:.12g}{match.group(5)}"
+        lines.append(line)
+    if remaining:
+        raise SimulationError("the deck has no .param line for " + ", ".join(sorted(remaining)))
+    return "\n".join(lines) + "\n"
+
+
+def link(target, link_path):
+    target = Path(target).resolve()
+    link_path = Path(link_path)
+    if link_path.resolve() == target:
+        return
+    link_path.parent.mkdir(parents=True, exist_ok=True)
+    if link_path.is_symlink() or link_path.exists():
+        link_path.unlink()
+    link_path.symlink_to(target)
+
+
+def prepare(folder, corner, logic=False):
+    """Links that every deck under bench/ expects in its run folder."""
+    link(corner.header, folder / "header.spice")
+    link(corner.netlist, folder / "cells.spice")
+    link(ROOT / "circuit", folder / "circuit")
+    if logic:
+        # d_cosim opens build/rtl/qtank_cal.vvp relative to the run folder
+        built = ROOT / "build" / "rtl"
+        if not (built / "qtank_cal.vvp").is_file():
+            raise SimulationError(f"{built / 'qtank_cal.vvp'} does not exist (run 'make rtl')")
+        link(built, folder / "build" / "rtl")
+
+
+def run_deck(template, corner, name, values, timeout_s=3600):
+    """Run bench/TEMPLATE in the corner's folder with its parameters set to
+    values, and return the log text and the CPU seconds."""
+    folder = Path(corner.folder)
+    text = (BENCH / template).read_text()
+    prepare(folder, corner, logic="qtank_logic" in text)
     write_spiceinit(folder)
-    if "qtank_logic" in deck:
-        link_logic(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
+    deck_path.write_text(fill_parameters(text, values))
     started = os.times()
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
@@ -115,14 +149,29 @@ def run(deck, folder, name, timeout_s=3600):
     return log, cpu
 
 
-def includes(corner, *files):
-    lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    for name in files:
-        path = ROOT / "circuit" / name
-        if not path.is_file():
-            raise SimulationError(f"{path} does not exist")
-        lines.append(f".include {path}")
-    return "\n".join(lines)
+def subcircuits(text):
+    """Each subcircuit of a netlist as its element lines, lowercased, with
+    comments and continuations resolved, to compare netlists by content."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    found = {}
+    name = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            name, found[words[1]] = words[1], [" ".join(words)]
+        elif words[0] == ".ends":
+            name = None
+        elif name is not None:
+            found[name].append(" ".join(words))
+    return found
 
 
 def tagged(log, tag):

@@ -1,30 +1,61 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import decks, measure, ngspice
+from . import measure, ngspice
+from .schedule import MARGIN, TARGET_HZ
 from .spice_io import read_wrdata
 
 CODES = list(range(32))
 BANDS = list(range(16))
+MIDDLE_BAND = 8
+
+# codes either side of the predicted zero in the sweep at the chosen band:
+# two, and half a code more for every band step from the middle band
+WINDOW_CODES = 2.0
+WINDOW_PER_BAND = 0.5
+
+VECTORS = ["v(outp)", "v(outn)", "v(inp)", "v(inn)"]
 
 
 @dataclass
 class Damping:
+    band: int
     codes: list
     common: list
     differential: list
     common_zero: float
     differential_zero: float
+    common_found: bool
+    differential_found: bool
 
     @property
     def lower_zero(self):
         return min(self.common_zero, self.differential_zero)
 
 
+@dataclass
+class Sweep:
+    """Accumulated CPU seconds of the AC decks of one bench run."""
+    cpu: float = 0.0
+
+    def run(self, corner, name, values):
+        log, cpu = ngspice.run_deck("ac_noise.sp", corner, name, values)
+        self.cpu += cpu
+        return log
+
+
+def plan(band_first, band_last, code_first, code_last, code_step=1, probe=0, gain=0, zin=0, final=0,
+         sweep=(1.9e9, 2.9e9, 501)):
+    start, stop, points = sweep
+    return {"band_first": band_first, "band_last": band_last, "code_first": code_first,
+            "code_last": code_last, "code_step": code_step, "probe_runs": probe, "gain_runs": gain,
+            "zin_runs": zin, "final_run": final, "start_hz": start, "stop_hz": stop, "points": points}
+
+
 def response(folder, mode, band, code):
-    table = read_wrdata(folder / f"ac_{mode}_{band}_{code}.txt", ["v(outp)", "v(outn)", "v(inp)", "v(inn)"],
-                        complex_values=True)
+    table = read_wrdata(folder / f"ac_{mode}_{band}_{code}.txt", VECTORS, complex_values=True)
     return table["frequency"], table
 
 
@@ -33,50 +64,70 @@ def net_conductance(freq, table):
 
 
 def zero_code(codes, dampings, mode):
-    """Code of zero damping. Where the damping never changes sign the answer
-    is one code past the end of the sweep, so that the benches still run and
-    report a calibration that cannot work."""
+    """Code of zero damping and whether the sweep holds it. Where the damping
+    never changes sign the answer is one code past the end of the sweep."""
     try:
-        return measure.zero_crossing(codes, dampings)
+        return measure.zero_crossing(codes, dampings), True
     except ValueError:
         beyond = codes[-1] + 1 if dampings[-1] > 0 else codes[0] - 1
         print(f"note: the {mode} mode never crosses zero damping over codes {codes[0]} to "
               f"{codes[-1]}; taken as {beyond}")
-        return float(beyond)
+        return float(beyond), False
 
 
-def damping_sweep(corner, band, codes=CODES):
+def damping_sweep(corner, band, codes, sweep):
     """Zero-damping codes of the common and differential modes at one band:
     where the net conductance of a tank at its resonance, seen by the probe
     current, goes through zero."""
-    runs = [(mode, band, code) for mode in ("cm", "dm") for code in codes]
-    ngspice.run(decks.analog_ac_deck(corner, runs), corner.folder, f"damping_band{band}")
+    codes = list(codes)
+    step = codes[1] - codes[0] if len(codes) > 1 else 1
+    sweep.run(corner, f"damping_band{band}_codes{codes[0]}to{codes[-1]}",
+              plan(band, band, codes[0], codes[-1], step, probe=1))
     common, differential = [], []
     for code in codes:
         freq, table = response(corner.folder, "cm", band, code)
         common.append(net_conductance(freq, table))
         freq, table = response(corner.folder, "dm", band, code)
         differential.append(net_conductance(freq, table))
-    return Damping(list(codes), common, differential,
-                   zero_code(codes, common, "common"), zero_code(codes, differential, "differential"))
+    common_zero, common_found = zero_code(codes, common, "common")
+    differential_zero, differential_found = zero_code(codes, differential, "differential")
+    return Damping(band, codes, common, differential, common_zero, differential_zero,
+                   common_found, differential_found)
 
 
-def operating_code(damping, margin=decks.MARGIN):
+def near_zero(corner, band, predicted, sweep):
+    """Both modes again at the chosen band, over the codes near the zero that
+    the sweep at the middle band predicts. The window opens to every code
+    when it does not hold the common zero, or when the differential mode is
+    already undamped at its lowest code."""
+    width = WINDOW_CODES + WINDOW_PER_BAND * abs(band - predicted.band)
+    lowest = max(int(math.floor(predicted.lower_zero - width)), CODES[0])
+    highest = min(int(math.ceil(predicted.common_zero + width)), CODES[-1])
+    damping = damping_sweep(corner, band, range(lowest, highest + 1), sweep)
+    below = not damping.differential_found and damping.differential[0] <= 0
+    if (not damping.common_found or below) and (lowest, highest) != (CODES[0], CODES[-1]):
+        print(f"note: codes {lowest} to {highest} at band {band} do not hold the zero; sweeping every code")
+        damping = damping_sweep(corner, band, CODES, sweep)
+    return damping
+
+
+def operating_code(damping, margin=MARGIN):
     """The code that calibration should reach: the lowest oscillating code less the margin."""
     lowest = int(np.floor(damping.lower_zero)) + 1
     return max(lowest - margin, 0)
 
 
 def gain_response(folder, band, code):
+    """Differential output over the differential EMF of the 100 ohm source,
+    which the gain runs drive at 1 V."""
     freq, table = response(folder, "gain", band, code)
-    return freq, (table["v(outp)"] - table["v(outn)"]) / (table["v(inp)"] - table["v(inn)"])
+    return freq, table["v(outp)"] - table["v(outn)"]
 
 
-def band_sweep(corner, code, bands=BANDS):
+def band_sweep(corner, code, sweep, bands=BANDS):
     """Peak frequency and gain of the differential response for each band code
     (no bandwidth: a lossy tank may have its half-power points off the sweep)."""
-    runs = [("gain", band, code) for band in bands]
-    ngspice.run(decks.analog_ac_deck(corner, runs), corner.folder, f"bands_code{code}")
+    sweep.run(corner, f"bands_code{code}", plan(bands[0], bands[-1], code, code, gain=1))
     peaks = []
     for band in bands:
         freq, h = gain_response(corner.folder, band, code)
@@ -84,6 +135,6 @@ def band_sweep(corner, code, bands=BANDS):
     return peaks
 
 
-def choose_band(peaks, target=decks.TARGET_HZ):
+def choose_band(peaks, target=TARGET_HZ):
     distances = [abs(peak.frequency - target) for peak in peaks]
     return int(np.argmin(distances))

@@ -286,6 +286,16 @@ def test_oscillation_coarse_steps():
         measure.sustained_oscillation(t, v, 0, 200e-9, 2.4e9, 1e-4)
 
 
+def test_oscillation_at_six_steps_a_period_keeps_its_amplitude():
+    t = np.linspace(0, 200e-9, 4001)
+    v = 30e-3 * np.sin(2 * np.pi * 2.4e9 * t + 0.3)
+    with pytest.raises(ValueError, match="coarse"):
+        measure.sustained_oscillation(t, v, 0, 200e-9, 2.4e9, 20e-3)
+    result = measure.sustained_oscillation(t, v, 0, 200e-9, 2.4e9, 20e-3, step_fraction=1 / 6)
+    assert result.sustained
+    assert result.end_amplitude == pytest.approx(30e-3, rel=0.01)
+
+
 # sidebands_dbc
 
 def carrier_with_sidebands(lower, upper, stop=400e-9):

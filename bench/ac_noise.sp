@@ -1,0 +1,200 @@
+qtank analog top, AC sweeps and noise at fixed band and gain codes
+
+.include header.spice
+.include cells.spice
+.include circuit/qtank_analog.spice
+
+* sweep plan
+.param band_first = 8
+.param band_last = 8
+.param code_first = 0
+.param code_last = 31
+.param code_step = 1
+.param probe_runs = 1
+.param gain_runs = 0
+.param zin_runs = 0
+.param final_run = 0
+.param start_hz = 1.9g
+.param stop_hz = 2.9g
+.param points = 501
+.param noise_hz = 2.4g
+
+* set by the control block for each run
+.param band = 0
+.param code = 0
+.param gain = 0
+.param common = 0
+.param differential = 0
+.param done = 1
+.param quench = 0
+
+* supply through the package, with the logic's ripple at the pin
+vsup vsrc 0 dc {vdd}
+rsup vsrc vs1 0.5
+lsup vs1 vddpin 1n
+iload vddpin 0 pulse(0 4m 0 0.1n 0.1n 1n 20n)
+vamm vddpin vdd 0
+
+* reference current
+iref 0 irefpin 50u
+rir irefpin 0 1meg
+cir irefpin 0 1p
+
+* output load of the next stage
+cop outp 0 100f
+con outn 0 100f
+rload outp outn 5k
+
+* 100 ohm source in two halves, noiseless because the noise figure adds their 290 k noise
+rsp inp emfp 50 noisy=0
+rsn inn emfn 50 noisy=0
+vep emfp 0 dc 0 ac {gain/2}
+ven emfn 0 dc 0 ac {-gain/2}
+
+* probe current into both tanks, in phase or opposed
+icp 0 outp dc 0 ac {common + differential}
+icn 0 outn dc 0 ac {common - differential}
+
+* band and gain code pins
+vband0 band0src 0 dc {vdd * (floor(band/1) - 2*floor(band/2))}
+vband1 band1src 0 dc {vdd * (floor(band/2) - 2*floor(band/4))}
+vband2 band2src 0 dc {vdd * (floor(band/4) - 2*floor(band/8))}
+vband3 band3src 0 dc {vdd * (floor(band/8) - 2*floor(band/16))}
+rband0 band0src band0 200
+rband1 band1src band1 200
+rband2 band2src band2 200
+rband3 band3src band3 200
+vcode0 code0src 0 dc {vdd * (floor(code/1) - 2*floor(code/2))}
+vcode1 code1src 0 dc {vdd * (floor(code/2) - 2*floor(code/4))}
+vcode2 code2src 0 dc {vdd * (floor(code/4) - 2*floor(code/8))}
+vcode3 code3src 0 dc {vdd * (floor(code/8) - 2*floor(code/16))}
+vcode4 code4src 0 dc {vdd * (floor(code/16) - 2*floor(code/32))}
+rcode0 code0src code0 200
+rcode1 code1src code1 200
+rcode2 code2src code2 200
+rcode3 code3src code3 200
+rcode4 code4src code4 200
+
+* logic pins
+vquench quenchsrc 0 dc {vdd * quench}
+vkick kicksrc 0 dc 0
+vstrobe strobesrc 0 dc 0
+vdone donesrc 0 dc {vdd * done}
+rquench quenchsrc quench 200
+rkick kicksrc kick 200
+rstrobe strobesrc strobe 200
+rdone donesrc done 200
+cosc osc 0 10f
+
+xdut inp inn outp outn vdd 0 irefpin band0 band1 band2 band3
++ code0 code1 code2 code3 code4 quench kick strobe osc done qtank_analog
+
+.csparam band_first = {band_first}
+.csparam band_last = {band_last}
+.csparam code_first = {code_first}
+.csparam code_last = {code_last}
+.csparam code_step = {code_step}
+.csparam probe_runs = {probe_runs}
+.csparam gain_runs = {gain_runs}
+.csparam zin_runs = {zin_runs}
+.csparam final_run = {final_run}
+.csparam start_hz = {start_hz}
+.csparam stop_hz = {stop_hz}
+.csparam points = {points}
+.csparam noise_low_hz = {0.99 * noise_hz}
+.csparam noise_high_hz = {1.01 * noise_hz}
+
+.control
+let sweep_band = band_first
+while sweep_band <= band_last
+  let sweep_code = code_first
+  while sweep_code <= code_last
+    set band_text = $&sweep_band
+    set code_text = $&sweep_code
+    alterparam band = $&sweep_band
+    alterparam code = $&sweep_code
+    alterparam quench = 0
+
+    * probe runs hold done low: the trials see the tanks with the input pins shorted
+    if probe_runs > 0
+      alterparam gain = 0
+      alterparam done = 0
+      alterparam common = 1
+      alterparam differential = 0
+      reset
+      ac lin $&points $&start_hz $&stop_hz
+      wrdata ac_cm_{$band_text}_{$code_text}.txt v(outp) v(outn) v(inp) v(inn)
+      alterparam common = 0
+      alterparam differential = 1
+      reset
+      ac lin $&points $&start_hz $&stop_hz
+      wrdata ac_dm_{$band_text}_{$code_text}.txt v(outp) v(outn) v(inp) v(inn)
+    end
+
+    if zin_runs > 0
+      alterparam gain = 0
+      alterparam done = 0
+      alterparam common = 1
+      alterparam differential = 0
+      reset
+      ac lin $&points $&start_hz $&stop_hz
+      wrdata zin_{$band_text}_{$code_text}.txt v(outp) v(vdd) l.xdut.xtp.l1#branch
+    end
+
+    * gain runs hold done high, as in operation
+    if gain_runs > 0
+      alterparam gain = 1
+      alterparam done = 1
+      alterparam common = 0
+      alterparam differential = 0
+      reset
+      ac lin $&points $&start_hz $&stop_hz
+      wrdata ac_gain_{$band_text}_{$code_text}.txt v(outp) v(outn) v(inp) v(inn)
+    end
+
+    let sweep_code = sweep_code + code_step
+  end
+  let sweep_band = sweep_band + 1
+end
+
+* operating points and noise at the first band and code
+if final_run > 0
+  set band_text = $&band_first
+  set code_text = $&code_first
+  alterparam band = $&band_first
+  alterparam gain = 1
+  alterparam common = 0
+  alterparam differential = 0
+
+  * reset state as the logic holds it before start
+  alterparam code = 0
+  alterparam quench = 1
+  alterparam done = 0
+  reset
+  op
+  let threshold = v(xdut.thr)
+  let reference = v(xdut.dacref)
+  let bias = v(xdut.nbias)
+  echo reset_point_v $&threshold $&reference $&bias
+
+  alterparam code = $&code_first
+  alterparam quench = 0
+  alterparam done = 1
+  reset
+  op
+  let supply_current = i(vamm)
+  let positive_vsd = @n.xdut.xgm.xmp.nsg13_lv_pmos[vds]
+  let positive_vdsat = @n.xdut.xgm.xmp.nsg13_lv_pmos[vdss]
+  let negative_vsd = @n.xdut.xgm.xmn.nsg13_lv_pmos[vds]
+  let negative_vdsat = @n.xdut.xgm.xmn.nsg13_lv_pmos[vdss]
+  echo supply_current_a $&supply_current
+  echo gm_positive_v $&positive_vsd $&positive_vdsat
+  echo gm_negative_v $&negative_vsd $&negative_vdsat
+  noise v(outp,outn) vep lin 3 $&noise_low_hz $&noise_high_hz
+  setplot previous
+  wrdata noise_{$band_text}_{$code_text}.txt onoise_spectrum
+end
+rusage time
+.endc
+
+.end

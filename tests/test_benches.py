@@ -1,0 +1,101 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from qtank import benches, tank
+from qtank.schedule import Schedule
+
+CASES = Path(__file__).parent / "cases"
+
+JUDGED = ["power_mw", "residual_mv", "gain_db", "peak_gain_db", "bw_mhz", "peak_mhz", "nf_db",
+          "gm_headroom_mv"]
+
+
+def recorded(name):
+    case = json.loads((CASES / name).read_text())
+    calibration = benches.Calibration(**{**case["calibration"],
+                                         "trials": [tuple(trial) for trial in case["calibration"]["trials"]]})
+    sweep = case["damping"]
+    common, common_found = tank.zero_code(sweep["codes"], sweep["common"], "common")
+    differential, differential_found = tank.zero_code(sweep["codes"], sweep["differential"], "differential")
+    damping = tank.Damping(sweep["band"], sweep["codes"], sweep["common"], sweep["differential"],
+                           common, differential, common_found, differential_found)
+    return case, calibration, damping
+
+
+def judge(case, calibration, damping):
+    valid = benches.validity(calibration, damping, case["idle_oscillating"], Schedule())
+    benches.publish(valid, [(name, lambda value=value: value) for name, value in case["measured"].items()])
+    return valid
+
+
+def printed(text):
+    return {line.split(" = ")[0] for line in text.splitlines() if " = " in line}
+
+
+def test_invalid_calibration_prints_no_figure_judged_after_it(capsys):
+    case, calibration, damping = recorded("invalid_calibration.json")
+    assert judge(case, calibration, damping) == 0
+    output = capsys.readouterr().out
+    assert not printed(output) & set(JUDGED)
+    assert "note: invalid," in output
+    assert "not measured" in output
+
+
+def test_valid_calibration_prints_every_judged_figure(capsys):
+    case, calibration, damping = recorded("valid_calibration.json")
+    assert judge(case, calibration, damping) == 1
+    assert set(JUDGED) <= printed(capsys.readouterr().out)
+
+
+def test_judged_figure_is_not_measured_after_an_invalid_calibration():
+    def fails():
+        raise AssertionError("measured after an invalid calibration")
+    benches.publish(0, [("gain_db", fails)])
+
+
+class FakeSweep:
+    """Damping that falls linearly through zero at the given codes."""
+
+    def __init__(self, common_zero, differential_zero):
+        self.zeros = common_zero, differential_zero
+        self.swept = []
+
+    def __call__(self, corner, band, codes, sweep):
+        codes = list(codes)
+        self.swept.append(codes)
+        common = [self.zeros[0] - code for code in codes]
+        differential = [self.zeros[1] - code for code in codes]
+        first, found_first = tank.zero_code(codes, common, "common")
+        second, found_second = tank.zero_code(codes, differential, "differential")
+        return tank.Damping(band, codes, common, differential, first, second, found_first, found_second)
+
+
+def prediction(common_zero, differential_zero, band=tank.MIDDLE_BAND):
+    codes = tank.CODES
+    return tank.Damping(band, codes, [], [], common_zero, differential_zero, True, True)
+
+
+def test_second_sweep_covers_only_the_codes_near_the_predicted_zero(monkeypatch):
+    fake = FakeSweep(18.9, 26.5)
+    monkeypatch.setattr(tank, "damping_sweep", fake)
+    damping = tank.near_zero(None, 9, prediction(18.4, 26.1), None)
+    assert fake.swept == [list(range(15, 22))]
+    assert damping.common_zero == pytest.approx(18.9)
+    assert damping.lower_zero == pytest.approx(18.9)
+
+
+def test_second_sweep_opens_to_every_code_when_the_zero_moved_out(monkeypatch):
+    fake = FakeSweep(27.5, 30.5)
+    monkeypatch.setattr(tank, "damping_sweep", fake)
+    damping = tank.near_zero(None, 8, prediction(18.4, 26.1), None)
+    assert fake.swept[-1] == tank.CODES
+    assert damping.common_zero == pytest.approx(27.5)
+
+
+def test_operating_code_is_the_lowest_oscillating_code_less_the_margin():
+    damping = tank.Damping(9, [], [], [], 18.4, 26.1, True, True)
+    assert tank.operating_code(damping) == 14
+    assert np.isclose(damping.lower_zero, 18.4)
