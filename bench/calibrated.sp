@@ -10,7 +10,7 @@ qtank with its calibration logic, from power-up through calibration, idle, burst
 .param ramp = 100n
 .param start_wait = 500n
 .param clock_hz = 20meg
-.param band = 9
+.param band = 10
 .param stop = 2.495u
 
 * step control: reltol, abstol and vntol of this transient

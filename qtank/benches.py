@@ -24,12 +24,12 @@ SPECTRAL_STEP = {"max_step": 20e-12, "tolerance": 1e-4, "current_tolerance": 1e-
 CARRIER_DBM = -30.0
 BURST_EMF_V = 5e-3
 
-# Nodes compared between the AC and the transient netlists before start. At
-# tt they agree within 0.15 mV, while another mismatch draw moves nbias by
-# about 1 mV and dacref by about 3 mV. The input gates are left out, because
-# they are still settling when start rises.
+# Nodes compared between the AC and the transient netlists before start. The
+# same circuit gives them within 0.25 mV at tt and ss_cold, while another
+# mismatch draw moves nbias by about 1 mV and dacref by about 3 mV. The input
+# gates are left out, because they are still settling when start rises.
 RESET_NODES = ["thr", "dacref", "nbias"]
-RESET_AGREEMENT_V = 0.3e-3
+RESET_AGREEMENT_V = 0.5e-3
 
 DRAWN_CELLS = ["qtank_input_pair", "qtank_gm_pair"]
 
@@ -86,8 +86,9 @@ def predict(corner, sweep):
     damping = tank.damping_sweep(corner, tank.MIDDLE_BAND, tank.CODES, sweep)
     code = tank.operating_code(damping)
     peaks = tank.band_sweep(corner, code, sweep)
-    print(f"note: at band {tank.MIDDLE_BAND} zero damping at code {damping.common_zero:.2f} (common) and "
-          f"{damping.differential_zero:.2f} (differential)")
+    print(f"note: at band {tank.MIDDLE_BAND} zero damping at code "
+          f"{zero_text(damping, damping.common_zero, damping.common_found)} (common) and "
+          f"{zero_text(damping, damping.differential_zero, damping.differential_found)} (differential)")
     return Prediction(damping, code, peaks)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qtank import benches, tank
+from qtank import benches, ngspice, tank
 from qtank.schedule import Schedule
 
 CASES = Path(__file__).parent / "cases"
@@ -99,3 +99,24 @@ def test_operating_code_is_the_lowest_oscillating_code_less_the_margin():
     damping = tank.Damping(9, [], [], [], 18.4, 26.1, True, True)
     assert tank.operating_code(damping) == 14
     assert np.isclose(damping.lower_zero, 18.4)
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("bench", ["calibrated", "supply_tone", "band_edges", "two_tone"])
+def test_every_transient_bench_sets_only_parameters_of_the_deck(monkeypatch, bench):
+    filled = []
+
+    def run_deck(template, corner, name, values):
+        filled.append(ngspice.fill_parameters((ngspice.BENCH / template).read_text(), values))
+        raise Stop
+
+    damping = tank.Damping(10, list(range(15, 23)), [], [], 17.4, 23.0, True, False)
+    monkeypatch.setattr(ngspice, "run_deck", run_deck)
+    monkeypatch.setattr(benches, "predict", lambda corner, sweep: None)
+    monkeypatch.setattr(benches, "band_choice", lambda corner, sweep, prediction, target=None: (10, damping))
+    with pytest.raises(Stop):
+        benches.BENCHES[bench](None)
+    assert ".param band = 10" in filled[0]

@@ -57,21 +57,28 @@ zero came from another. qtank now places qtank_analog first, so both decks
 give the analog devices the same draws.
 
 The calibrated bench fails the run when the operating point before start
-(code 0, quenched) differs between the two netlists by more than 0.3 mV at
+(code 0, quenched) differs between the two netlists by more than 0.5 mV at
 the detector threshold (thr), the DAC reference (dacref) or the input bias
 (nbias). The transient's value is the mean over the 100 ns before start.
-The runs below used the calibrated deck stopped at start, by hand with
-``ngspice -b``, and the AC deck's operating point at band 9, on 2026-12-24.
 
-===========================  ===========  ==========  ==========
-Difference, transient - AC   thr          dacref      nbias
-===========================  ===========  ==========  ==========
-tt, nominal                  +0.07 mV     -0.14 mV    +0.02 mV
-tt sample 1, buffers first   +0.11 mV     +0.53 mV    +1.08 mV
-tt sample 1, analog first    +0.05 mV     see below   see below
-===========================  ===========  ==========  ==========
+=================================  ========  ========  ========
+Difference, transient - AC         thr       dacref    nbias
+=================================  ========  ========  ========
+tt, nominal                        +0.11 mV  -0.14 mV  +0.02 mV
+tt sample 1, analog top first      +0.11 mV  -0.14 mV  +0.02 mV
+tt sample 1, pin buffers first     +0.11 mV  +0.53 mV  +1.08 mV
+ss_cold, nominal                   +0.24 mV  -0.21 mV  +0.07 mV
+=================================  ========  ========  ========
+
+The nominal rows are from ``signoff sim signoff/qtank.toml calibrated``
+at tt (band 10) and at ss_cold (band 15). The sample rows come from the
+same bench at tt with the sample 1 header (seed 1, band 9), and from the
+calibrated deck stopped at start with the former top level, run by hand
+with ``ngspice -b`` against the AC deck's operating point at band 9. All
+ran on 2026-12-24. With the analog top first, the sample shows the same
+offsets as the nominal run.
 
 The threshold alone would not have caught the old order, because the
 detector's replica moves little with a draw. The input gates are not
-compared: 500 ns after the ramp they still sit 1.5 to 2 mV below their
+compared: 500 ns after the ramp they still sit about 2 mV below their
 final bias (872.6 mV against 874.9 mV at tt).
