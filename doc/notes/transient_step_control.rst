@@ -14,8 +14,10 @@ The chosen settings are trapezoidal integration, KLU, a 50 ps step limit,
 reltol 2e-3, abstol 1e-10 and vntol 1e-5, set in the deck for this
 transient alone, and a 1 ps delay in the logic's input bridge. With them
 the calibrated transient at tt took 189 s of CPU for 64,154 steps (10,537
-rejected), against 573 s and 181,826 steps with the first cut's step
-control, and gave the same trials, code, cycles, power and ring-down.
+rejected), against 608 s and 181,034 steps with the first cut's step
+control, and gave the same trials, code, cycles, power and ring-down. The
+first cut's choice of trapezoidal integration is described in the note
+Transient integration and run time.
 
 Runs
 ----
@@ -46,10 +48,15 @@ code 14 after 25 clocks, 6.575 mW and a ring-down residual of 0.29 to
 0.36 uV. On a 150 ns slice KLU took 32.4 s against 38.4 s for Sparse with
 the same steps.
 
-With T5 the band choice moved from band 9 to band 10. There the bench with
-reltol 2e-3 alone took 207 s, and with abstol and vntol as well 189 s
-(``signoff sim signoff/qtank.toml calibrated --corner tt``, 2026-12-24);
-both gave trials 16:0, 24:1, 20:1, 18:1, 17:0 and code 13.
+With T5 the band choice moved from band 9 to band 10. There the deck with
+the first cut's step control (20 ps, reltol 1e-4, Sparse, bridge 1 ps, by
+hand) took 608 s for 181,034 steps (37,140 rejected, 590,534 Newton
+iterations). The bench with reltol 2e-3 alone took 207 s, and with abstol
+and vntol as well 189 s (``signoff sim signoff/qtank.toml calibrated
+--corner tt``). All three gave trials 16:0, 24:1, 20:1, 18:1, 17:0, code 13
+after 25 clocks, 6.46 mW and a residual of 0.29 to 0.32 uV, so the gain,
+which the AC run gives at that code, stays at 16.01 dB. At ss_cold the
+bench took 193 s.
 
 What limits the step
 --------------------

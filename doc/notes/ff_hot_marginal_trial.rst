@@ -1,0 +1,24 @@
+A trial just past the zero stays quiet at ff_hot
+================================================
+
+With the hardest start and the zero swept again at the chosen band, the
+calibrated bench at ff_hot (``signoff sim signoff/qtank.toml calibrated
+--corner ff_hot``, 2026-12-24) chose band 4, where the common mode loses
+its damping at code 22.93. The trials read 16:0, 24:1, 20:0, 22:0, 23:0, so
+the lowest oscillating trial is 24, 1.07 codes from the zero, and the run
+is not valid. The same deck with the first cut's step control (20 ps,
+reltol 1e-4, by hand with ``ngspice -b``) gave the same trials and code 19,
+so the step control is not the cause.
+
+Cause. After the kick the trials at codes 22 to 24 ring at 108 to 156 mV
+of common-mode swing and then fall towards the level where the code holds
+them. At the
+strobe the swing was 66 mV at code 24, 40 mV at code 23 and 14 mV at
+code 22, while the detector trips near 37 mV, so the trial 0.07 code past
+the zero was still falling through the trip level when it was read. The
+validity rule allows one code between the lowest oscillating trial and the
+zero, which this case misses by 0.07 code. Whether the trip level, the
+trial length or the rule changes belongs to the design of the detector and
+the logic.
+
+Status. Not fixed. The row cal_valid at ff_hot fails.
