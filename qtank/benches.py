@@ -86,9 +86,7 @@ def predict(corner, sweep):
     damping = tank.damping_sweep(corner, tank.MIDDLE_BAND, tank.CODES, sweep)
     code = tank.operating_code(damping)
     peaks = tank.band_sweep(corner, code, sweep)
-    print(f"note: at band {tank.MIDDLE_BAND} zero damping at code "
-          f"{zero_text(damping, damping.common_zero, damping.common_found)} (common) and "
-          f"{zero_text(damping, damping.differential_zero, damping.differential_found)} (differential)")
+    print(f"note: at band {tank.MIDDLE_BAND} zero damping at code {zero_text(damping)}")
     return Prediction(damping, code, peaks)
 
 
@@ -98,16 +96,24 @@ def band_choice(corner, sweep, prediction, target=TARGET_HZ):
     band = tank.choose_band(prediction.peaks, target)
     damping = tank.near_zero(corner, band, prediction.damping, sweep)
     print(f"note: band {band} peaks at {prediction.peaks[band].frequency / 1e6:.1f} MHz at code "
-          f"{prediction.code}; there zero damping at code {zero_text(damping, damping.common_zero, damping.common_found)} "
-          f"(common) and {zero_text(damping, damping.differential_zero, damping.differential_found)} (differential) "
-          f"over codes {damping.codes[0]} to {damping.codes[-1]}")
+          f"{prediction.code}; there zero damping at code {zero_text(damping)} over codes "
+          f"{damping.codes[0]} to {damping.codes[-1]}")
     return band, damping
 
 
-def zero_text(damping, zero, found):
-    if found:
-        return f"{zero:.2f}"
-    return f"above {damping.codes[-1]}" if zero > damping.codes[-1] else f"below {damping.codes[0]}"
+def zero_text(damping):
+    """Both zero-damping codes for a note, or where a mode's zero lies when
+    the sweep does not hold it."""
+    words = []
+    for mode, zero, found in (("common", damping.common_zero, damping.common_found),
+                              ("differential", damping.differential_zero, damping.differential_found)):
+        if found:
+            words.append(f"{zero:.2f} ({mode})")
+        elif zero > damping.codes[-1]:
+            words.append(f"above {damping.codes[-1]} ({mode})")
+        else:
+            words.append(f"below {damping.codes[0]} ({mode})")
+    return " and ".join(words)
 
 
 def zero_figures(damping, common_name):
