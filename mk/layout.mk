@@ -15,6 +15,6 @@ layout-png: layout
 # one device a finger made the calibrated transient 2.3 times slower
 extract: $(LAYOUT_CELLS:%=build/extracted/merged/%.spice)
 
-build/extracted/merged/%.spice: build/layout/%.gds qtank/extraction.py
+build/extracted/merged/%.spice: build/layout/%.gds qtank/extraction.py circuit/%.spice
 	signoff extract -D extracted= signoff/$*.toml $*
-	$(PYTHON) -m qtank.extraction build/extracted/$*.spice $@
+	$(PYTHON) -m qtank.extraction build/extracted/$*.spice $@ circuit/$*.spice

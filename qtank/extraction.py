@@ -38,12 +38,30 @@ def device(line):
     return name, [drain, gate, source, bulk], model, parameters
 
 
-def merge(lines):
+def schematic_names(lines):
+    """Instance names of a schematic's transistors, keyed as merge() groups
+    them, so that merged devices keep the names that benches probe."""
+    names = {}
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*") or stripped.startswith("."):
+            continue
+        if stripped[0].lower() in "xm":
+            name, nodes, model, parameters = device(stripped.split("$")[0])
+            drain, gate, source, bulk = nodes
+            key = (model, gate, bulk, value(parameters["l"]), frozenset((drain, source)))
+            names[key] = None if key in names else name
+    return {key: name for key, name in names.items() if name}
+
+
+def merge(lines, names=None):
     """Merges transistors in parallel (same model, gate, bulk and length, the
     same pair of channel nodes in either order) into one device of summed
     width with one finger each, summing junction areas and perimeters and
     swapping drain and source sums for fingers drawn the other way round.
-    Transistors whose four nodes are one net, shorted dummies, are dropped."""
+    Transistors whose four nodes are one net, shorted dummies, are dropped.
+    A merged device takes the name of the schematic's device on the same
+    nodes where names gives one."""
     header, groups, others, footer = [], OrderedDict(), [], []
     state = "header"
     for line in lines:
@@ -92,7 +110,8 @@ def merge(lines):
                     target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key_name] if flipped else key_name
                     totals[target] += value(parameters[key_name])
             count += int(round(value(parameters.get("ng", "1"))))
-        text = [f"X{index} {drain} {gate} {source} {bulk} {model}"]
+        name = (names or {}).get(key, f"X{index}")
+        text = [f"{name} {drain} {gate} {source} {bulk} {model}"]
         for key_name in AREA_KEYS:
             scale, unit = (1e-12, "p") if key_name.startswith("a") else (1e-6, "u")
             text.append(f"{key_name}={totals[key_name] / scale:.6g}{unit}")
@@ -105,15 +124,18 @@ def merge(lines):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m qtank.extraction EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m qtank.extraction EXTRACTED.spice MERGED.spice [SCHEMATIC.spice]",
+              file=sys.stderr)
         return 2
     source, target = Path(argv[0]), Path(argv[1])
-    if not source.is_file():
-        print(f"error: {source} does not exist", file=sys.stderr)
-        return 1
+    for path in [source] + [Path(name) for name in argv[2:]]:
+        if not path.is_file():
+            print(f"error: {path} does not exist", file=sys.stderr)
+            return 1
     try:
-        header, merged, others, footer = merge(source.read_text().splitlines())
+        names = schematic_names(Path(argv[2]).read_text().splitlines()) if len(argv) == 3 else None
+        header, merged, others, footer = merge(source.read_text().splitlines(), names)
     except NetlistError as error:
         print(f"error: {source}: {error}", file=sys.stderr)
         return 1

@@ -77,3 +77,13 @@ def test_unterminated_netlist_fails():
 
 def test_missing_file_fails(tmp_path):
     assert extraction.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_merged_devices_keep_the_schematic_names():
+    schematic = [".subckt cell d g s b", "XMP d g s b sg13_lv_nmos w=8u l=0.13u ng=2 $ pair", ".ends"]
+    names = extraction.schematic_names(schematic)
+    _, merged, _, _ = extraction.merge(netlist(
+        "X0 s g d b sg13_lv_nmos w=4u l=0.13u",
+        "X1 d g s b sg13_lv_nmos w=4u l=0.13u",
+        "X2 d g2 s b sg13_lv_nmos w=4u l=0.13u"), names)
+    assert sorted(line.split()[0] for line in merged) == ["X1", "XMP"]
