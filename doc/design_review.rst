@@ -139,3 +139,119 @@ Three further cases were found by reading the plan and the specification.
        either is missing, once the core is drawn.
      - Not built yet: the gain row stands in signoff/pending until the
        drawn core exists.
+
+Third review
+------------
+
+The first cut and the work orders that followed it were read against the
+specification and the plan. The cases below held when the landed files were
+read. Figures name their runs: ``signoff sim`` runs of 2026-12-24 on the
+merged design with both drawn cells extracted, unless another run or note
+is named. Status is as of the run named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - T1
+     - The zero-damping codes that validity and dac.threshold_code use came
+       from band 8, while the IP calibrates at the band chosen afterwards.
+     - high
+     - Both modes are swept again at the chosen band, over the codes near
+       the predicted zero, and that sweep gives validity, the operating
+       code and the printed threshold code (note: bench decks).
+     - Before: at ss_cold the trial code 23 was judged against 25.2 from
+       band 8 and failed, while the zero at band 14 was 22.0 (note: DAC
+       range). After: the calibrated bench prints the zero of the chosen
+       band at every corner; cal_valid and dac_threshold_code.
+   * - T2
+     - Rows passed on an IP that never calibrated.
+     - high
+     - A run whose calibration is not valid prints none of the figures
+       judged after calibration, and its log lists them.
+     - Test tests/test_benches.py on the recorded invalid calibration in
+       tests/cases (every trial oscillating, code 0), which prints none of
+       them, and on a recorded valid one, which prints all.
+   * - T3
+     - The AC decks and the transient expanded the analog devices in
+       different orders, so one mismatch sample was two circuits.
+     - high
+     - The IP top instantiates qtank_analog before its pin buffers, and the
+       calibrated bench fails when thr, dacref or nbias before start differ
+       by more than 0.5 mV between its AC and transient netlists.
+     - The check at every corner and seed. With the old order, tt sample 1
+       differed by 1.08 mV on nbias and 0.53 mV on dacref (the detector
+       threshold alone, 0.11 mV, would not have caught it).
+   * - T4, U1
+     - The gm devices had 23 mV of saturation margin at ss_cold and 1.08 V,
+       and a vdd-referred gate could not raise it.
+     - high
+     - Cascodes in their own n-wells tied to their sources, a cascode gate
+       that rests near vss at 1.08 V and follows vdd above it, a gbias
+       divider that gives the extra supply to the DAC (note: transconductor
+       headroom).
+     - Row gm_headroom (at least 50 mV, every corner). Operating points at
+       the calibrated codes: 58 mV at ss_cold, 93 mV at tt, 124 to 179 mV at
+       ff; at ss_hot, which has no zero-damping code, 5 mV. Pending at
+       ss_cold and ss_hot until the DAC range closes there.
+   * - T5
+     - Gain was referred to the pins, about 1 dB above the source.
+     - medium
+     - Gain, bandwidth, the band choice and the band-edge gains are referred
+       to the differential EMF of the 100 ohm source.
+     - At tt the band choice moved from 9 to 10 with the first cut's
+       circuits; gain rows at every corner.
+   * - T6
+     - Detector offset larger than the trip level.
+     - high
+     - Detector and comparator sized by area (note: detector offset).
+     - Rows detector_trip_spread (30 seeds at tt, each between 0.5 and 1.5
+       times nominal) and detector_trip_level. Before: 6 of 30 seeds within
+       the window, 7 tripping with the tanks quiet. After: 30 of 30, ratios
+       0.84 to 1.49.
+   * - DAC recovery
+     - The DAC reference recovered from a quench in about 30 ns while the
+       kick came 25 ns after the release.
+     - medium
+     - The mirror gates stay on dacref and drain switches turn the groups
+       off, so a release does not disturb the reference.
+     - Row dac_recovery: at most 0.032 LSB at the kick at every corner
+       against 0.25 LSB.
+   * - U2
+     - A constant-gm reference trades the MOS spread for the resistor's.
+     - high
+     - Base of 2 units and a unit of about 61 uA at tt, chosen from the
+       threshold codes at the four corners that reach zero damping (note:
+       DAC range). The reference widened the process part of the span
+       rather than narrowing it (44% less current per unit at ss_cold than
+       at ff_cold).
+     - Row dac_threshold_code, 8 to 28: met at tt, ss_cold, ff_cold and
+       ff_hot, missed at ss_hot, where no code reaches zero damping (note:
+       no code reaches zero damping at ss_hot). Start-up and loop rows
+       dac_reference_startup, dac_reference_ring and dac_reference_settle
+       met at every corner.
+   * - U3
+     - The drawing was to be frozen before the sizes that decide it.
+     - medium
+     - Each layout script takes its sizes from parameters at its top that
+       match the netlist, so a resize is a rerun of the script and LVS.
+     - The transconductor pair was redrawn from 320 to 160 um this way;
+       both cell configurations pass DRC and LVS.
+   * - U4
+     - The CI-time levers counted transients only, and the extracted core
+       was not costed.
+     - medium
+     - The calibrated transient's step control was studied (note: transient
+       step control), AC runs are timed, and the extracted cells are
+       simulated with their parallel fingers merged (note: the extracted
+       core slowed the calibrated transient).
+     - transient_cpu_s and ac_cpu_s in every run. At tt with the first
+       cut's circuits 189 s against 608 s; with both cells extracted 1061 s
+       unmerged against 502 s merged (first cut's step control). Runs in
+       which the tanks ring after done still take 370 to 1200 s (README).
