@@ -154,3 +154,7 @@ followers' mismatch (1.4 mV for the pair, fixed by their load on the tanks)
 and the comparator's (1.5 mV) are now comparable, so a larger comparator
 alone gains little. Sampling the threshold with inputs of equal impedance
 remains the next step.
+
+A trip near 20 mV was tried with the threshold offset reversed, and 12 of
+30 seeds at tt fell outside 0.5 to 1.5 of it (note "A lower trip level for
+the oscillation detector"). The present trip level of about 38 mV is kept.
