@@ -26,12 +26,13 @@ XRG gbias vss vss rppd w=1u l=20u b=0
 XCF vdd gbias vdd vdd sg13_lv_pmos w=1000u l=1u ng=100
 
 * cascode gate bias: a cascode replica between two rppd, about 20 ua
-* casc rests near 50 mv at 1.08 v and follows vdd through its 10 pf at the
-* supply tone. the 10 pf holds it still against the cascodes' drain-gate
+* casc rests near 15 mv at 1.08 v and follows vdd through its 10 pf at the
+* supply tone. it sits this low because every millivolt of it comes off the
+* transconductor's drain headroom at ss_hot. the 10 pf holds it still against the cascodes' drain-gate
 * coupling, which on a 1 pf mim cap cost 4 codes of gain.
 XRC vdd hc vss rppd w=1u l=100u b=0
 XMC casc casc hc hc sg13_lv_pmos w=80u l=0.13u ng=20
-XRCS casc vss vss rppd w=1u l=7.7u b=0
+XRCS casc vss vss rppd w=1u l=2u b=0
 XCCF vdd casc vdd vdd sg13_lv_pmos w=1000u l=1u ng=100
 
 * estimated wire loads

@@ -7,8 +7,8 @@ XN1 core loop vss vss sg13_lv_nmos w=4u l=1u ng=1
 XN2 loop loop vss vss sg13_lv_nmos w=4u l=1u ng=1
 XCC core vdd cap_cmim w=20u l=20u
 
-* output sink into the dac diode
-XN3 dacref loop vss vss sg13_lv_nmos w=20.8u l=1u ng=4
+* output sink into the dac diode, 4.8 times the core
+XN3 dacref loop vss vss sg13_lv_nmos w=19.2u l=1u ng=4
 
 * start-up
 * the pull-up draws under 1 ua for good. while loop sits low it drives the

@@ -53,16 +53,16 @@ XSD4N sw4 en4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XSDBP swb quenchb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XSDBN swb quenchb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* mirrors, 24/0.5 per unit: base of 2 units, then 1 to 16
+* mirrors, 24/0.5 per unit: base of 1 unit, then 1 to 16
 * every mirror gate stays on the reference and each source is switched in its
 * drain, because a mirror gate switched to vdd took 150 ns to settle again.
-XMpb dpb dacref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
+XMpb dpb dacref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3
 XMp0 dp0 dacref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3
 XMp1 dp1 dacref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 XMp2 dp2 dacref vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12
 XMp3 dp3 dacref vdd vdd sg13_lv_pmos w=192u l=0.5u ng=24
 XMp4 dp4 dacref vdd vdd sg13_lv_pmos w=384u l=0.5u ng=48
-XMnb dnb dacref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
+XMnb dnb dacref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3
 XMn0 dn0 dacref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3
 XMn1 dn1 dacref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 XMn2 dn2 dacref vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12
@@ -70,13 +70,13 @@ XMn3 dn3 dacref vdd vdd sg13_lv_pmos w=192u l=0.5u ng=24
 XMn4 dn4 dacref vdd vdd sg13_lv_pmos w=384u l=0.5u ng=48
 
 * drain switches, 20 um per unit for about 10 mv at ss_cold
-XSpb srcp swb dpb vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XSpb srcp swb dpb vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XSp0 srcp sw0 dp0 vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XSp1 srcp sw1 dp1 vdd sg13_lv_pmos w=40u l=0.13u ng=8
 XSp2 srcp sw2 dp2 vdd sg13_lv_pmos w=80u l=0.13u ng=16
 XSp3 srcp sw3 dp3 vdd sg13_lv_pmos w=160u l=0.13u ng=32
 XSp4 srcp sw4 dp4 vdd sg13_lv_pmos w=320u l=0.13u ng=64
-XSnb srcn swb dnb vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XSnb srcn swb dnb vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XSn0 srcn sw0 dn0 vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XSn1 srcn sw1 dn1 vdd sg13_lv_pmos w=40u l=0.13u ng=8
 XSn2 srcn sw2 dn2 vdd sg13_lv_pmos w=80u l=0.13u ng=16

@@ -1,6 +1,6 @@
 .subckt qtank_varicap tank band0 band1 band2 band3 vdd vss
 * fixed part of the tank capacitance, returned to vdd like the coil
-XCF tank vdd cap_cmim w=34.4u l=34.4u
+XCF tank vdd cap_cmim w=30.5u l=30.5u
 * inversion varicaps, gate on the tank: a band bit at 0 inverts the channel,
 * so a higher band code means less capacitance and a higher frequency.
 * 3.8 um2 per lsb gives 38 ff of change after the control bypass

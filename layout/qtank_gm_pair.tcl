@@ -1,10 +1,10 @@
 # sizes, matching circuit/qtank_gm_pair.spice
 set finger_w 4.0
 set gate_l 0.13
-set gm_units 20          ;# per device, two fingers a unit: 40 fingers, 160 um
+set gm_units 40          ;# per device, two fingers a unit: 80 fingers, 320 um
 set gm_rows 2
-set cascode_fingers 20   ;# per row, two rows a device: 40 fingers, 160 um
-set cascode_rows 2
+set cascode_fingers 20   ;# per row, four rows a device: 80 fingers, 320 um
+set cascode_rows 4
 
 set unit_pitch 1.6
 set row_pitch 6.8

@@ -1,37 +1,42 @@
 DAC range over the corners
 ==========================
 
-Each side of the gain DAC is a base of 2 units and binary groups of 1 to 16
+Each side of the gain DAC is a base of 1 unit and binary groups of 1 to 16
 units of 24/0.5 pmos mirror, each group switched in its drain. The mirrors
 share dacref, an eight-unit diode fed by the DAC reference. The reference is
 a pmos constant-gm core (four to one, 1 kohm of rppd in the source of the
-wide device) whose nmos mirror sinks 5.2 times its current from dacref, about
-61 uA per unit at tt. A start-up branch injects current into the core while
-its nmos gate line sits low and is held off once the loop runs.
+wide device) whose nmos mirror sinks 4.8 times its current from dacref. A
+start-up branch injects current into the core while its nmos gate line sits
+low and is held off once the loop runs.
 
 The first cut had a fixed 100 uA reference from iref and a base of 6 units of
 50 uA, and its threshold code lay beyond 31 at ss_hot and at 7.7 at ff_cold.
+The next version (base of 2 units, sink of 5.2 times the core, 160/0.13
+transconductor) met every corner but ss_hot. The present base and sink
+follow the wider transconductor of the note on transconductor headroom at
+ss_hot, which needs fewer units at every corner.
 
 Threshold codes
 ---------------
 
 The dac bench (``signoff sim signoff/qtank.toml dac --corner X``, each corner,
-2026-12-24) gave these zero-damping codes at the middle band 8. The unit
-current is the lsb_ua figure of the dac_recovery bench of the same day.
+2026-12-24, both drawn cells extracted) gave these zero-damping codes at the
+middle band 8.
 
-=========  ===========  ============  ==========  =================
-Corner     Common mode  Differential  Unit (uA)   Units at threshold
-=========  ===========  ============  ==========  =================
-tt         19.9         26.5          60.8        21.9
-ss_cold    25.2         beyond 31     39.5        27.2
-ss_hot     beyond 31    beyond 31     50.1        beyond 33
-ff_cold    10.2         13.9          70.4        12.2
-ff_hot     16.8         21.7          87.8        18.8
-=========  ===========  ============  ==========  =================
+=========  ===========  ============
+Corner     Common mode  Differential
+=========  ===========  ============
+tt         15.1         21.2
+ss_cold    17.8         25.2
+ss_hot     25.5         beyond 31
+ff_cold    9.4          13.6
+ff_hot     13.4         18.5
+=========  ===========  ============
 
-At every corner but ss_hot the common-mode code lies between the margin plus
-3 (8) and 28, with at least 2.2 codes to spare. At ss_hot no code reaches
-zero damping (see the note on ss_hot).
+Every corner lies between the margin plus 3 (8) and 28. The least room is
+1.4 codes at ff_cold and 2.5 codes at ss_hot. The sink ratio was set to
+balance the two ends. With 5.0 times the core the same sweep, run outside
+signoff, gave 8.9 at ff_cold and 24.4 at ss_hot.
 
 Calibrated state
 ----------------
@@ -39,70 +44,45 @@ Calibrated state
 The project's band choice, zero-damping sweep at the chosen band and AC run
 at the operating code (the same functions that the calibrated bench calls,
 run outside signoff on 2026-12-24 with the margin of 5) gave the following.
-Gain and bandwidth are referred to the differential EMF of the 100 ohm
-source.
+The threshold is the lower of the two modes' zeros at the chosen band. Gain
+is given both from the pins and referred to the differential EMF of the
+100 ohm source, and the bandwidth is that of the EMF-referred response.
 
-=========  ====  ===================  ====  ==========  ===============
-Corner     Band  Threshold at band    Code  Gain (dB)   Bandwidth (MHz)
-=========  ====  ===================  ====  ==========  ===============
-tt         9     19.4                 15    15.8        153
-ss_cold    14    22.0                 18    17.6        128
-ff_cold    5     10.9                 6     13.3        219
-ff_hot     4     18.6                 14    14.7        170
-=========  ====  ===================  ====  ==========  ===============
+=========  ====  =========  ====  ===========  ==========  ===============
+Corner     Band  Threshold  Code  Pins (dB)    EMF (dB)    Bandwidth (MHz)
+=========  ====  =========  ====  ===========  ==========  ===============
+tt         7     15.4       11    13.0         12.2        255
+ss_cold    11    16.9       12    14.0         13.2        239
+ss_hot     12    23.9       19    13.7         12.9        228
+ff_cold    3     10.1       6     12.4         11.7        288
+ff_hot     4     14.4       10    12.0         11.3        285
+=========  ====  =========  ====  ===========  ==========  ===============
 
-Both ends of the span stay inside 60 to 300 MHz and above 12 dB. The low end
-(ff_cold) has the least gain, because the back-off of 5 codes removes 38% of
-the current there, against 20% at ss_cold.
-
-Calibration with the logic in the loop
---------------------------------------
-
-The calibrated bench as it stands (``signoff sim signoff/qtank.toml
-calibrated --corner X``, 2026-12-24) judges validity against the zero of the
-middle band, not of the chosen band. It gave the following. Gain is from the
-pins in this bench.
-
-=========  ========================  ====  =====  ==========  =========  ======
-Corner     Trials                    Code  Valid  Gain (dB)   BW (MHz)   mW
-=========  ========================  ====  =====  ==========  =========  ======
-tt         16:0 24:1 20:1 18:0 19:0  15    1      16.8        142        7.49
-ss_cold    16:0 24:1 20:0 22:0 23:1  18    0      18.8        117        5.63
-ff_cold    16:1 8:0 12:1 10:0 11:0   7     0      15.3        179        7.45
-=========  ========================  ====  =====  ==========  =========  ======
-
-At ss_cold the lowest oscillating trial, 23, lies 2.2 codes from the middle
-band's zero (25.2) but within one code of the zero at the chosen band 14
-(22.0). At ff_cold the trial at 11 lay 0.1 code past the zero of band 5
-(10.9) and did not grow to the detector's trip level within two clocks, so
-the lowest oscillating trial, 12, lies 1.1 codes from it. The transient at tt
-took 412 s of CPU, and the whole bench with its three mismatch samples about
-1960 s.
+The gain has fallen at every corner against the 160/0.13 transconductor
+(15.8 dB at tt, 14.7 dB at ff_hot, EMF-referred). The wider gm device runs
+nearer weak inversion, where gm follows the current almost linearly, and the
+threshold now needs only 11 to 25 units at the chosen bands. The back-off
+of 5 codes removes 31% of the current at ff_hot and 42% at ff_cold, and with
+it nearly as much gm. The fast corners are at the specification's 12 dB from the pins, and the
+calibrated bench with the logic in the loop has not been run on this DAC.
 
 Span budget
 -----------
 
 The needed gm rises by about 30% from -20 to 85 C with the coil loss, and the
 locked corners put the wcs rppd (about +10%) on ss and the bcs rppd on ff.
-The constant-gm core gives gm per code as 1/R, so in units of the DAC the
-need at ss_hot against ff_cold is at least 1.3 times 1.1/0.9, about 1.6 in
-gm. A band step moves the common-mode zero by about half a code, and the
-chosen bands move ss_cold down by 3 codes and ff_cold up by 0.7. Extraction
-adds about 0.16 code per 10 fF on a cascode drain, which the 2.8 codes left
-below 28 at ss_cold allow for about 170 fF.
-
-The measured span is wider than that budget. Per unit of current the kit's
-pmos needs about 25% more current at ss_cold (1.07 mA, 1.08 V, wcs
-capacitors) than at ff_cold (0.86 mA), while the constant-gm core gives 44%
-less current per unit there (39.5 against 70.4 uA). The reference therefore
-widens the process part of the span, and the four corners that calibrate
-need 2.2 times as many units at ss_cold as at ff_cold. A fixed current would
-have needed 1.9 times over the same corners. With a base of 2 units that
-span just fits between 8 and 28.
+The constant-gm core gives gm per code as 1/R, so its unit current is 44%
+lower at ss_cold than at ff_cold, while the kit's pmos needs more current
+per unit of gm there. The reference therefore widens the process part of the
+span. In units of the DAC, ss_hot needs 2.5 times as many as ff_cold at band
+8, and 20 codes between 8 and 28 hold that span only with units of at least
+0.8 of the present size. Smaller units, which would soften the back-off at
+the fast corners, would need a narrower span (a reference that tracks the
+needed gm over process) or a smaller margin.
 
 Status
 ------
 
-The row dac_threshold_code is met at tt, ss_cold, ff_cold and ff_hot and
-missed at ss_hot, where the transconductor runs out of headroom before it
-reaches the gm needed. Mismatch seeds have not been run on this DAC.
+The row dac_threshold_code is met at every corner on the dac bench. Mismatch
+seeds have not been run on this DAC, and the calibrated rows have not been
+rerun since the transconductor was widened.

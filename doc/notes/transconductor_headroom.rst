@@ -30,9 +30,11 @@ The stack was rebuilt at ss_cold as follows.
 * The DAC mirrors are 24/0.5 per unit, and each drain switch is 20 um of
   pmos per unit, about 10 mV at ss_cold.
 
-Wider gm devices and cascodes were tried for a lower current density and
-failed on tuning range (see the note on wide transconductors), so both stay
-at 160/0.13.
+Wider gm devices and cascodes were first tried for a lower current density
+and failed on tuning range (see the note on wide transconductors). Both are
+now 320/0.13 with a smaller fixed tank capacitor, and casc rests near 15 mV
+(see the note on transconductor headroom at ss_hot). The table below is the
+160/0.13 stack.
 
 Results
 -------

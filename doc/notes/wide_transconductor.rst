@@ -23,7 +23,9 @@ capacitor, and its drain and the cascode's capacitances delay the secondary
 current. Each further 80 um of gm device moved the band by about 45 MHz,
 while the ss corners already chose band 13 or 14 of 15 in the first cut.
 
-Fix. Both devices stay at 160/0.13, and the headroom comes from the cascode's
-own n-well, the cascode gate divider and the gm gate divider (see the note on
-transconductor headroom). A lower current density would need a smaller fixed
-capacitor in the varicap bank first.
+Fix. The first fix kept both devices at 160/0.13 and took the headroom from
+the cascode's own n-well, the cascode gate divider and the gm gate divider
+(see the note on transconductor headroom). That did not reach zero damping
+at ss_hot, and both devices are now 320/0.13, with the fixed capacitor of
+the varicap bank cut from 34.4 to 30.5 um square to give the band back (see
+the notes on transconductor headroom at ss_hot and on tank tuning range).
