@@ -21,17 +21,18 @@ Threshold codes
 
 The dac bench (``signoff sim signoff/qtank.toml dac --corner X``, each corner,
 2026-12-24, both drawn cells extracted) gave these zero-damping codes at the
-middle band 8.
+middle band 8. The unit current is the lsb_ua figure of the dac_recovery
+bench of the same day, and the units at threshold count the base.
 
-=========  ===========  ============
-Corner     Common mode  Differential
-=========  ===========  ============
-tt         15.1         21.2
-ss_cold    17.8         25.2
-ss_hot     25.5         beyond 31
-ff_cold    9.4          13.6
-ff_hot     13.4         18.5
-=========  ===========  ============
+=========  ===========  ============  ==========  ==================
+Corner     Common mode  Differential  Unit (uA)   Units at threshold
+=========  ===========  ============  ==========  ==================
+tt         15.1         21.2          57.5        16.1
+ss_cold    17.8         25.2          37.8        18.8
+ss_hot     25.5         beyond 31     50.7        26.5
+ff_cold    9.4          13.6          66.0        10.4
+ff_hot     13.4         18.5          82.7        14.4
+=========  ===========  ============  ==========  ==================
 
 Every corner lies between the margin plus 3 (8) and 28. The least room is
 1.4 codes at ff_cold and 2.5 codes at ss_hot. The sink ratio was set to
