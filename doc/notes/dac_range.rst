@@ -67,6 +67,20 @@ of 5 codes removes 31% of the current at ff_hot and 42% at ff_cold, and with
 it nearly as much gm. The fast corners are at the specification's 12 dB from the pins, and the
 calibrated bench with the logic in the loop has not been run on this DAC.
 
+Calibration with the logic in the loop
+--------------------------------------
+
+The calibrated bench at tt (``signoff sim signoff/qtank.toml calibrated
+--corner tt``, 2026-12-24) tried codes 16, 8, 12, 14 and 15, found 16 the
+lowest oscillating and settled on code 11 at band 7 after 25 cycles, valid.
+Gain from the pins was 13.0 dB, bandwidth 244 MHz, noise figure 5.0 dB and
+supply power 6.79 mW. The nominal transient took 314 s of CPU. Of its three
+mismatch samples, one was judged invalid and the lowest gain was 12.0 dB.
+In that sample (the third) the zero lay at 14.59, the trial at 15 did not
+grow to the detector's trip level within two clocks, and the lowest
+oscillating trial, 16, lay 1.41 codes from the zero.
+The other corners have not been run with the logic in the loop.
+
 Span budget
 -----------
 
@@ -84,6 +98,6 @@ needed gm over process) or a smaller margin.
 Status
 ------
 
-The row dac_threshold_code is met at every corner on the dac bench. Mismatch
-seeds have not been run on this DAC, and the calibrated rows have not been
-rerun since the transconductor was widened.
+The row dac_threshold_code is met at every corner on the dac bench. The
+calibrated rows have been rerun at tt alone since the transconductor was
+widened, and one of its three mismatch samples fails the validity check.
