@@ -61,7 +61,7 @@ ss_cold                14    18    0.83     0.214      0.155       58 mV    51 m
 tt                     9     15    1.07     0.278      0.185       93 mV    121 mV
 ff_cold                5     6     0.58     0.329      0.149       179 mV   275 mV
 ff_hot                 4     14    1.45     0.345      0.222       124 mV   183 mV
-ss_hot (no valid code) 13    28    1.60     0.231      0.226       5 mV     -37 mV
+ss_hot, no valid code  13    28    1.60     0.231      0.226       5 mV     -37 mV
 =====================  ====  ====  =======  =========  ==========  =======  ==========
 
 Every corner that calibrates keeps at least 50 mV. At ss_hot no code reaches
