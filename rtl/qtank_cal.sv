@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module qtank_cal #(
-    parameter int MARGIN = 5
+    parameter int MARGIN = 4
 ) (
     input  logic       clk,
     input  logic       start,

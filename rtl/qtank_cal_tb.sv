@@ -2,7 +2,7 @@
 
 module qtank_cal_tb;
 
-    localparam int  MARGIN       = 5;
+    localparam int  MARGIN       = 4;
     localparam real PERIOD       = 50.0;
     localparam int  DONE_EDGE    = 46;
     localparam int  HOLD_EDGES   = 40;

@@ -25,7 +25,9 @@ def recorded(name):
     return case, calibration, damping
 
 
-def judge(case, calibration, damping):
+def judge(case, calibration, damping, monkeypatch):
+    # the cases were recorded with the margin of their run
+    monkeypatch.setattr(benches, "MARGIN", case["margin"])
     valid = benches.validity(calibration, damping, case["idle_oscillating"], Schedule())
     benches.publish(valid, [(name, lambda value=value: value) for name, value in case["measured"].items()])
     return valid
@@ -35,18 +37,18 @@ def printed(text):
     return {line.split(" = ")[0] for line in text.splitlines() if " = " in line}
 
 
-def test_invalid_calibration_prints_no_figure_judged_after_it(capsys):
+def test_invalid_calibration_prints_no_figure_judged_after_it(capsys, monkeypatch):
     case, calibration, damping = recorded("invalid_calibration.json")
-    assert judge(case, calibration, damping) == 0
+    assert judge(case, calibration, damping, monkeypatch) == 0
     output = capsys.readouterr().out
     assert not printed(output) & set(JUDGED)
     assert "note: invalid," in output
     assert "not measured" in output
 
 
-def test_valid_calibration_prints_every_judged_figure(capsys):
+def test_valid_calibration_prints_every_judged_figure(capsys, monkeypatch):
     case, calibration, damping = recorded("valid_calibration.json")
-    assert judge(case, calibration, damping) == 1
+    assert judge(case, calibration, damping, monkeypatch) == 1
     assert set(JUDGED) <= printed(capsys.readouterr().out)
 
 
@@ -97,7 +99,8 @@ def test_second_sweep_opens_to_every_code_when_the_zero_moved_out(monkeypatch):
 
 def test_operating_code_is_the_lowest_oscillating_code_less_the_margin():
     damping = tank.Damping(9, [], [], [], 18.4, 26.1, True, True)
-    assert tank.operating_code(damping) == 14
+    assert tank.operating_code(damping, margin=5) == 14
+    assert tank.operating_code(damping, margin=4) == 15
     assert np.isclose(damping.lower_zero, 18.4)
 
 
