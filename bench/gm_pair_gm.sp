@@ -2,13 +2,13 @@ transconductor pair at the calibrated current, drawn cell alone
 * serves the row gm_pair_gm of signoff/qtank_gm_pair.toml
 
 .param vdd=1.2
-.param source_current=1.04m
+.param source_current=0.764m
 .param gate_dc=0.269
-.param casc_dc=0.06
+.param casc_dc=0.018
 
 Vdd vdd 0 {vdd}
 
-* each source fed by the dac current at the tt calibrated code (17 units of 61 ua), bypassed to vdd
+* each source fed by the dac current at the tt calibrated code (code 12 at band 7, 0.76 ma), bypassed to vdd
 * gate and cascode biases as qtank_bias gives them at tt
 Ip vdd srcp {source_current}
 In vdd srcn {source_current}
