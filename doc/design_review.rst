@@ -196,10 +196,12 @@ README.
        that rests near vss at 1.08 V and follows vdd above it, a gbias
        divider that gives the extra supply to the DAC (note: transconductor
        headroom).
-     - Row gm_headroom (at least 50 mV, every corner). Operating points at
-       the calibrated codes: 58 mV at ss_cold, 93 mV at tt, 124 to 179 mV at
-       ff; at ss_hot, which has no zero-damping code, 5 mV. Pending at
-       ss_cold and ss_hot until the DAC range closes there.
+     - Row gm_headroom (at least 50 mV, every corner). Before: 23 mV at
+       ss_cold. After, with the 320/0.13 transconductor and cascode of the
+       ss_hot fix, operating points at the calibrated codes gave 88 mV
+       (ss_hot) to 245 mV (ff_cold), and the calibrated bench 217 mV at
+       ff_hot. The row stays pending where the calibration is not valid,
+       because the bench then does not measure it.
    * - T5
      - Gain was referred to the pins, about 1 dB above the source.
      - medium
@@ -231,9 +233,10 @@ README.
        DAC range). The reference widened the process part of the span
        rather than narrowing it (44% less current per unit at ss_cold than
        at ff_cold).
-     - Row dac_threshold_code, 8 to 28: met at tt, ss_cold, ff_cold and
-       ff_hot, missed at ss_hot, where no code reaches zero damping (note:
-       no code reaches zero damping at ss_hot). Start-up and loop rows
+     - Row dac_threshold_code, 8 to 28. Before: beyond 31 at ss_hot. After
+       the wider transconductor, a base of 1 unit and the recentred tank
+       (notes: transconductor headroom at ss_hot, tank tuning range), 9.8 at
+       ff_cold to 23.5 at ss_hot at the bands in use. Start-up and loop rows
        dac_reference_startup, dac_reference_ring and dac_reference_settle
        met at every corner.
    * - U3

@@ -22,3 +22,15 @@ trial length or the rule changes belongs to the design of the detector and
 the logic.
 
 Status. Not fixed. The row cal_valid at ff_hot fails.
+
+Later runs. With the wider transconductor, the recentred tank and a margin
+of 4 codes (``signoff sim signoff/qtank.toml calibrated --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, commit bb60be3), ff_hot is
+valid (lowest oscillating trial 15 against a zero of 14.14), and the same
+effect now fails the other four corners: the lowest oscillating trial lies
+1.10 (tt), 1.41 (ss_cold), 1.54 (ss_hot) and 1.21 codes (ff_cold) above the
+zero. A trip level near 20 mV would move the decision point towards the
+zero, and failed on the detector's offset (note: a lower trip level for the
+oscillation detector). Offset cancellation in the detector, or a strobe
+earlier after the kick while the kicked ring is still large, are the next
+candidates. cal_valid stays in signoff/pending.

@@ -9,7 +9,7 @@ transconductor drives the secondary so that the mutual inductance cancels most
 of the coil loss (the transformer based active inductance of Scandurra and
 Ciofi, "Design of transformer based CMOS active inductances", Section 2). At
 start-up a successive-approximation loop finds the lowest transconductor code
-at which the tanks oscillate and backs off by a fixed margin of 5 codes, which
+at which the tanks oscillate and backs off by a fixed margin of 4 codes, which
 leaves a high but stable Q.
 
 ```
@@ -23,48 +23,69 @@ leaves a high but stable Q.
                                               logic -> code[4:0], quench, kick, strobe
 ```
 
-Results at typical
-------------------
+Results
+-------
 
-Typical corner (tt, 1.2 V, 27 C), schematic with estimated wire loads, the
-logic in the loop through ngspice's d_cosim. Gain is the differential voltage
-gain from the input pins to the output pins with the bench's load (100 fF on
-each output and 5 kohm across them).
+The figures below come from `signoff sim signoff/qtank.toml calibrated
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on commit bb60be3
+(2026-12-24), with both drawn cells simulated from their extractions and the
+logic in the loop through ngspice's d_cosim. Every run starts from the
+hardest start that the ports allow: supply and iref ramp from zero over
+100 ns, start rises 500 ns later, and a -30 dBm carrier stands at the input
+from time zero until done. Gain, bandwidth and noise figure are referred to
+the differential EMF of the 100 ohm source. A run whose calibration is not
+valid prints none of the figures judged after calibration.
 
-The figures come from the clean-clone CI run (`.ci/run`, empty HOME) of
-commit 543519f, started on 2026-12-24 at 02:33 UTC; its calibrated bench at
-tt also ran the three fixed-seed mismatch samples.
+| Corner | Band | Trials (code:oscillates) | Code | AC zero (common mode) | Valid | Gain | -3 dB bandwidth | Noise figure | Residual | Power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 16:1 8:0 12:0 14:0 15:0 | 12 | 14.90 | no | | | | | |
+| ss_cold | 13 | 16:0 24:1 20:1 18:1 17:0 | 14 | 16.59 | no | | | | | |
+| ss_hot | 13 | 16:0 24:0 28:1 26:1 25:1 | 21 | 23.46 | no | | | | | |
+| ff_cold | 5 | 16:1 8:0 12:1 10:0 11:1 | 7 | 9.79 | no | | | | | |
+| ff_hot | 5 | 16:1 8:0 12:0 14:0 15:1 | 11 | 14.14 | yes | 12.6 dB | 248 MHz | 5.9 dB | 0.035 mV | 9.0 mW |
+
+The calibration is valid at ff_hot alone. At the other corners the lowest
+oscillating trial lies 1.1 to 1.5 codes above the zero damping that AC finds
+at the chosen band, one code more than validity allows: near the zero the
+kicked tank settles to a limit cycle smaller than the detector's trip level
+of about 38 mV within the two clocks before the strobe (notes: a trial just
+past the zero stays quiet at ff_hot, detector trip level). The mismatch
+samples were not run for this table, and `make mismatch` (20 seeds at tt)
+has not been run on this design. Every row that these runs miss stands in
+signoff/pending.
+
+Figures that do not depend on validity, from `signoff sim
+signoff/qtank.toml band dac tank dac_recovery dac_reference_step
+--samples 0` on commit bb60be3 at the five corners:
 
 | Figure | Value | Limit |
 |---|---|---|
-| Gain at 2.4 GHz after calibration | 17.4 dB | at least 12 dB |
-| Peak gain | 17.5 dB at 2406.9 MHz | |
-| -3 dB bandwidth | 131 MHz | 60 to 300 MHz |
-| Noise figure at 2.4 GHz, estimated from .noise | 5.6 dB | at most 9 dB |
-| Supply power after calibration | 6.58 mW | at most 11 mW |
-| Clocks from start to done | 25 | at most 32 |
-| Calibration valid | yes, code 14 at band 9 (trials 16:0, 24:1, 20:1, 18:0, 19:1) | |
-| Zero-damping code, common and differential mode (AC, input shorted as in the trials) | 18.4, 26.1 | |
-| Ring-down residual, 150 to 350 ns after the burst | 0.29 uV (nominal), 0.13 to 0.39 mV (three mismatch samples) | at most 1 mV |
-| Calibration with a -30 dBm carrier at the pins from time zero | valid, code 14, 17.4 dB, 131 MHz | own rows |
-| Calibration after a 100 ns supply and iref ramp from zero, start 500 ns later | valid, code 14, 25 clocks | own row |
-| Sidebands under a 20 mVpp 10 MHz supply tone | -39.0 dBc | at most -30 dBc |
-| Largest band step | 17.6 MHz over 2276.7 to 2507.2 MHz | at most 25 MHz |
-| Gain at 2.3 and 2.5 GHz through the band codes | 18.1 dB, 16.9 dB | stretch, at least 12 dB |
-| CPU time of one calibrated run | 517 s for the 2.3 us transient; the AC and noise runs around it were not timed | |
-| CPU time of the whole CI run | 22 779 s (22 544 s user, 235 s system), 60 min 25 s of wall time on 8 cores | |
+| Zero-damping code at the band in use | 9.8 (ff_cold) to 23.5 (ss_hot) | 8 to 28 (own row) |
+| Largest band step | 15.6 (ss_hot) to 21.1 MHz (ff_cold) | at most 25 MHz |
+| Band range | 2223 to 2436 MHz at ss_cold, 2326 to 2597 MHz at ff_cold | |
+| Re(Zin) of one active inductor at 2.4 GHz, code 0 to 28, tt | 4.74 to -2.82 ohm, falling at every step | own row |
+| Transconductor current at the kick against settled | at most 0.043 LSB (ss_cold) | 0.25 LSB (own row) |
+| DAC reference start-up after the supply ramp | 109 to 219 ns | 500 ns (own row) |
+| DAC reference loop after a 30 mV supply step | no ringing, settled in 13.4 to 16.2 ns | 10%, 20 ns (own rows) |
 
-Calibration is valid at tt alone. At ss_cold, ff_cold and ff_hot the lowest
-oscillating trial lies 2 to 4 codes from the zero damping that AC finds, at
-ss_hot no trial oscillates (see the note on the DAC range), and two of the three
-mismatch samples at tt are not valid; so the calibration and gain rows at
-every corner stay in signoff/pending. The whole CI run takes about twice the 30
-minutes that the specification aims at; the calibrated bench with its
-mismatch samples at five corners is most of it.
+The drawn cells pass their own configurations (DRC in the kit's KLayout
+deck, LVS by Magic and netgen, the kit rules LU.b and wide-metal spacing by
+the project's script, and each cell's planted layout fault):
 
-Every figure at every corner, and what is still unmet, is in the table that
-`signoff run` prints; signoff/pending lists each unmet row and each part not
-built yet.
+| Cell | Area | Row on the cell alone |
+|---|---|---|
+| qtank_input_pair | 1639 um2 | gm of each device 20.6 mS at tt (at least 20 mS) |
+| qtank_gm_pair | 3398 um2 | gm of each transconductor at the tt calibrated current 9.6 mS (at least 6.4 mS) |
+
+![input pair](doc/layout_qtank_input_pair.png)
+![transconductor pair](doc/layout_qtank_gm_pair.png)
+
+CPU time of the benches at tt on commit bb60be3 (one thread each, shared
+machine): calibrated 165 s for the transient and 60 s for its AC and noise
+runs (165 to 204 s and 54 to 71 s over the five corners), band 48 s, dac
+56 s, tank 5 s, detector about 20 s a run (35 runs with its 30 seeds).
+The wall time of the whole CI run is given in the closing record of the
+run that follows this commit.
 
 Ports
 -----
@@ -89,10 +110,18 @@ fresh machine with the tools listed below:
 
 ```
 make calibrated   # the calibrated bench at typical: band choice, calibration, ring-down, AC, noise
-make check        # what CI runs: pytest, the logic benches, then signoff run whole
+make check        # what CI runs: pytest, the logic benches, then signoff run on each configuration
 ```
 
+Other targets: `make layout` and `make extract` (the drawn cells into
+build/layout and their merged extractions into build/extracted/merged),
+`make layout-png` (the pictures in doc/), `make crossings` (the dac and band
+benches at the 16 crossings of process, passives, supply and temperature)
+and `make mismatch` (the calibrated bench at tt for 20 fixed seeds). None of
+these last three is part of CI.
+
 Required tools: ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog,
+Magic and netgen for the drawn cells,
 Python 3.11 with the packages in requirements.txt, the IHP SG13G2 kit under
 PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure
@@ -104,8 +133,10 @@ Layout
 | Path | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; qtank_analog and qtank are the levels above |
+| bench/ | the benches as plain ngspice decks, and the configuration of the range crossings |
+| layout/ | the Magic scripts of the drawn cells (qtank_input_pair, qtank_gm_pair) |
 | rtl/ | the calibration logic and its Icarus benches |
 | qtank/ | bench drivers and measurement code (Python) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (qtank and one for each drawn cell), the locked limits and the pending list |
 | tests/ | pytest tests, cases and planted faults |
 | doc/ | the design review table and a note on each design failure |
