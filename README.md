@@ -84,8 +84,12 @@ CPU time of the benches at tt on commit bb60be3 (one thread each, shared
 machine): calibrated 165 s for the transient and 60 s for its AC and noise
 runs (165 to 204 s and 54 to 71 s over the five corners), band 48 s, dac
 56 s, tank 5 s, detector about 20 s a run (35 runs with its 30 seeds).
-The wall time of the whole CI run is given in the closing record of the
-run that follows this commit.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME, commit
+11fb6cc, started 2026-12-24 10:32 UTC) took 41 min 0 s of wall time on
+8 cores and 13 766 s of user CPU, and ended with SIGNOFF OPEN for qtank and
+SIGNOFF PASS for both drawn cells. The per-bench CPU seconds at the other
+corners, the mismatch samples and the detector's 30 seeds were not taken
+from that run.
 
 Ports
 -----
