@@ -9,7 +9,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/build.sh
 
 # the pictures are committed; rerun after a layout change
 layout-png: layout
-	for cell in $(LAYOUT_CELLS); do python3 layout/png.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/png.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 # Magic's extraction with its parallel fingers merged, which the benches simulate:
 # one device a finger made the calibrated transient 2.3 times slower
