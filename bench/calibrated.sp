@@ -11,7 +11,7 @@ qtank with its calibration logic, from power-up through calibration, idle, burst
 .param start_wait = 500n
 .param clock_hz = 20meg
 .param band = 10
-.param stop = 2.495u
+.param stop = 2.245u
 
 * step control: reltol, abstol and vntol of this transient
 .param max_step = 50p
@@ -27,13 +27,13 @@ qtank with its calibration logic, from power-up through calibration, idle, burst
 .param carrier_emf = 28.284m
 .param carrier_hz = 2.4g
 .param carrier_on = 0
-.param carrier_off = 1.925u
+.param carrier_off = 1.675u
 
 * burst after the idle window, 10 mvpp differential emf
 .param burst_emf = 5m
 .param burst_hz = 2.4g
-.param burst_on = 2.125u
-.param burst_off = 2.145u
+.param burst_on = 1.875u
+.param burst_off = 1.895u
 
 * two tones, each at peak emf pair_first_emf, then pair_second_emf from pair_step
 .param pair_first_emf = 0

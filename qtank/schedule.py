@@ -12,7 +12,7 @@ class Schedule:
 
     ramp = 100e-9
     start_wait = 500e-9
-    expected_cycles = 26
+    expected_cycles = 21
     idle = 200e-9
     burst = 20e-9
     ringdown = 350e-9

@@ -25,28 +25,36 @@ module qtank_cal #(
 
     assign run = start_sync[1];
 
-    // step counter, one count per clock from the release of run
-    logic [4:0] step;
+    // trial and phase counters, one phase per clock from the release of run
+    // Trials 0 to 4 search, trial 5 applies the result and trial 6 holds done.
     logic [2:0] trial;
-
-    assign trial = step[4:2];
+    logic [1:0] phase;
 
     always_ff @(posedge clk or negedge run)
-        if (!run)
-            step <= '0;
-        else if (step != 5'd23)
-            step <= step + 5'd1;
+        if (!run) begin
+            trial <= '0;
+            phase <= '0;
+        end else if (trial != 3'd6) begin
+            if (phase == 2'd2) begin
+                trial <= trial + 3'd1;
+                phase <= '0;
+            end else
+                phase <= phase + 2'd1;
+        end
 
     // rising-edge outputs
+    // The tail opens for the second clock of a trial and the strobe comes at the start of the next
+    // trial, one clock after the tail closes, before the kicked ring of a code just below the zero
+    // has decayed.
     always_ff @(posedge clk or negedge run)
         if (!run) begin
             kick   <= 1'b0;
             strobe <= 1'b0;
             done   <= 1'b0;
         end else begin
-            kick   <= step[1:0] == 2'd0 && step < 5'd20;
-            strobe <= step[1:0] == 2'd3 && step < 5'd20;
-            done   <= step >= 5'd22;
+            kick   <= phase == 2'd0 && trial < 3'd5;
+            strobe <= phase == 2'd2 && trial < 3'd5;
+            done   <= trial == 3'd6 || (trial == 3'd5 && phase == 2'd2);
         end
 
     // search bits
@@ -73,14 +81,14 @@ module qtank_cal #(
         if (!run) begin
             quench <= 1'b1;
             code   <= '0;
-        end else if (step[1:0] == 2'd0 && step <= 5'd20) begin
+        end else if (phase == 2'd0 && trial <= 3'd5) begin
             quench <= 1'b1;
             code   <= kept | probe[5:1];
-        end else if (step[1:0] == 2'd1 && step < 5'd20) begin
+        end else if (phase == 2'd1 && trial < 3'd5) begin
             quench <= 1'b0;
-        end else if (step == 5'd21) begin
+        end else if (phase == 2'd1 && trial == 3'd5) begin
             code <= final_code;
-        end else if (step == 5'd22) begin
+        end else if (phase == 2'd2 && trial == 3'd5) begin
             quench <= 1'b0;
         end
 

@@ -4,9 +4,9 @@ module qtank_cal_tb;
 
     localparam int  MARGIN       = 4;
     localparam real PERIOD       = 50.0;
-    localparam int  DONE_EDGE    = 46;
+    localparam int  DONE_EDGE    = 36;
     localparam int  HOLD_EDGES   = 40;
-    localparam int  CLOCK_TARGET = 26;
+    localparam int  CLOCK_TARGET = 21;
     localparam int  CLOCK_LIMIT  = 32;
 
     logic       clk   = 1'b0;
@@ -102,8 +102,10 @@ module qtank_cal_tb;
 
     always @(posedge strobe) begin
         strobe_rise = $realtime;
-        if (!near($realtime - kick_fall, 2 * PERIOD))
-            fail("strobe not two clocks after the kick");
+        if (!near($realtime - kick_rise, 2 * PERIOD))
+            fail("strobe not two clocks after the tail opened");
+        if (!near($realtime - kick_fall, PERIOD))
+            fail("strobe not one clock after the tail closed");
     end
 
     always @(negedge strobe)
@@ -153,23 +155,23 @@ module qtank_cal_tb;
         @(posedge clk);
         @(posedge clk);
         for (int edge_index = 0; edge_index < DONE_EDGE + HOLD_EDGES; edge_index++) begin
-            int phase = edge_index % 8;
+            int phase = edge_index % 6;
 
             #(PERIOD / 4);
 
             if (edge_index == 0)
                 want_code = 5'd0;
-            else if (edge_index <= 40)
-                want_code = trial_code[(edge_index - 1) / 8];
-            else if (edge_index <= 42)
+            else if (edge_index <= 30)
+                want_code = trial_code[(edge_index - 1) / 6];
+            else if (edge_index <= 32)
                 want_code = result;
             else
                 want_code = final_code;
 
-            want_quench = edge_index == 0 || (edge_index <= 40 && (phase == 1 || phase == 2)) ||
-                          (edge_index >= 41 && edge_index <= 44);
-            want_kick   = edge_index < 40 && (phase == 2 || phase == 3);
-            want_strobe = edge_index >= 8 && edge_index <= 41 && (phase == 0 || phase == 1);
+            want_quench = edge_index == 0 || (edge_index <= 30 && (phase == 1 || phase == 2)) ||
+                          (edge_index >= 31 && edge_index <= 34);
+            want_kick   = edge_index < 30 && (phase == 2 || phase == 3);
+            want_strobe = edge_index >= 6 && edge_index <= 31 && (phase == 0 || phase == 1);
             want_done   = edge_index >= DONE_EDGE;
 
             if (code !== want_code)

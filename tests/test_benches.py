@@ -26,8 +26,9 @@ def recorded(name):
 
 
 def judge(case, calibration, damping, monkeypatch):
-    # the cases were recorded with the margin of their run
+    # the cases were recorded with the margin and the trial length of their run
     monkeypatch.setattr(benches, "MARGIN", case["margin"])
+    monkeypatch.setattr(Schedule, "expected_cycles", case["expected_cycles"])
     valid = benches.validity(calibration, damping, case["idle_oscillating"], Schedule())
     benches.publish(valid, [(name, lambda value=value: value) for name, value in case["measured"].items()])
     return valid

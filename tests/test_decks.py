@@ -52,7 +52,7 @@ def test_power_up_leaves_the_shortest_allowed_wait_before_start():
     schedule = Schedule()
     assert schedule.start == pytest.approx(600e-9)
     assert schedule.first_edge == pytest.approx(125e-9)
-    assert schedule.done_by == pytest.approx(600e-9 + 26.5 * 50e-9)
+    assert schedule.done_by == pytest.approx(600e-9 + 21.5 * 50e-9)
 
 
 def test_carrier_is_minus_30_dbm_available():
