@@ -1,4 +1,5 @@
 detector and comparator trip swing
+* rows detector_trip_spread and detector_trip_level
 
 .param vdd=1.2
 .param swing=0
@@ -8,9 +9,16 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 50u
 Rref iref 0 1meg
 Cref iref 0 1p
-Xbias iref nbias dacref gbias ib input_bias vdd 0 qtank_bias
-Rdacref vdd dacref 10k
+Xbias iref nbias cascode gbias ib input_bias vdd 0 qtank_bias
+Rcascode vdd cascode 10k
 Rinput_bias input_bias 0 10k
+
+* The gain stages take their bias from the DAC reference, so it is here with the
+* DAC at code 0, whose release edge kicks dacref as in a trial.
+Xreference dacref vdd 0 qtank_dac_reference
+Xdac source_p source_n dacref 0 0 0 0 0 quench vdd 0 qtank_gm_dac
+Rsource_p source_p 0 5k
+Rsource_n source_n 0 5k
 
 * tanks
 * Each tank is a passive primary (Q 5 at 2.4 GHz) driven by a tone current, so the
@@ -34,19 +42,21 @@ Istop_p 0 outp sin(0 {-150m/120.5} 2.4g 60n)
 Istop_n 0 outn sin(0 {-150m/120.5} 2.4g 60n)
 
 * The trial's tone starts 30 ns before the strobe rather than at the kick, because
-* the hold settles within a few ns and the carrier's cycles set the cost of every run.
-Itone_p 0 outp sin(0 {swing/120.5} 2.4g 205n)
-Itone_n 0 outn sin(0 {swing/120.5} 2.4g 205n)
+* the hold and the gain stages' couplings settle within a few ns and the carrier's
+* cycles set the cost of every run.
+Itone_p 0 outp sin(0 {swing/120.5} 2.4g 155n)
+Itone_n 0 outn sin(0 {swing/120.5} 2.4g 155n)
 
 * logic edges through the IP's buffers, quench high from the start as in reset
 Vquench quench_source 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 60n 0 60.3n {vdd} 110n {vdd} 110.3n 0)
 Rquench quench_source quench_pin 200
 Xquench_buffer quench quench_pin vdd 0 sg13g2_buf_1
-Vstrobe strobe_source 0 pulse(0 {vdd} 235n 0.3n 0.3n 49.7n 1)
+* strobe 75 ns after the release and 50 ns after the tail closes
+Vstrobe strobe_source 0 pulse(0 {vdd} 185n 0.3n 0.3n 49.7n 1)
 Rstrobe strobe_source strobe_pin 200
 Xstrobe_buffer strobe strobe_pin vdd 0 sg13g2_buf_1
 
-Xdetector outp outn det thr quench ib vdd 0 qtank_detector
+Xdetector outp outn det thr quench ib dacref vdd 0 qtank_detector
 Xcomparator det thr strobe verdict vdd 0 qtank_comparator
 Xverdict_buffer osc verdict vdd 0 sg13g2_buf_1
 Cosc osc 0 5f
@@ -55,16 +65,17 @@ Cosc osc 0 5f
 set num_threads=1
 save v(outp) v(det) v(thr) v(osc) v(vdd)
 
-* The ratio is taken to the 37 mV that the search needs, as the near-threshold
-* note of the detector gives it.
-set nominal = 37e-3
+* The ratio is taken to the 12 mV that the gain stages are designed for, which
+* puts the decision 50 ns after the kick at or just below the zero-damping code
+* (note "A gain stage ahead of the oscillation detector").
+set nominal = 12e-3
 
 * quiet tanks
 alterparam swing=0
 reset
-tran 1n 255n
-meas tran detected find v(det) at=233n
-meas tran threshold find v(thr) at=233n
+tran 1n 205n
+meas tran detected find v(det) at=183n
+meas tran threshold find v(thr) at=183n
 let margin_mv = (threshold - detected)*1e3
 print margin_mv
 
@@ -81,12 +92,12 @@ repeat 6
   alterparam swing = $&middle
   set middle = "$&middle"
   reset
-  tran 1n 255n
-  meas tran level find v(osc) at=253n
-  meas tran supply find v(vdd) at=253n
-  meas tran mean avg v(outp) from=210n to=230n
+  tran 1n 205n
+  meas tran level find v(osc) at=203n
+  meas tran supply find v(vdd) at=203n
+  meas tran mean avg v(outp) from=160n to=180n
   let ripple = (v(outp) - mean)^2
-  meas tran power avg ripple from=210n to=230n
+  meas tran power avg ripple from=160n to=180n
   let amplitude = sqrt(2*power)
   if (level gt 0.1*supply) and (level lt 0.9*supply)
     echo "error: the verdict at $middle is not a logic level"

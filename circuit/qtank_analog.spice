@@ -35,7 +35,7 @@ Xgm gmgp gmgn srcp srcn drainp drainn casc vdd vss qtank_gm_pair
 Xdac srcp srcn dacref c0 c1 c2 c3 c4 q vdd vss qtank_gm_dac
 
 * oscillation detector
-Xdet outp outn det thr q ibdet vdd vss qtank_detector
+Xdet outp outn det thr q ibdet dacref vdd vss qtank_detector
 Xcmp det thr s verdict vdd vss qtank_comparator
 
 Xdecap vdd vss qtank_decap

@@ -216,7 +216,9 @@ README.
      - Rows detector_trip_spread (30 seeds at tt, each between 0.5 and 1.5
        times nominal) and detector_trip_level. Before: 6 of 30 seeds within
        the window, 7 tripping with the tanks quiet. After: 30 of 30, ratios
-       0.84 to 1.49.
+       0.84 to 1.49. With the gain stage ahead of the followers (note: a
+       gain stage ahead of the oscillation detector) the nominal is 12 mV
+       of tank swing and the 30 seeds give 0.67 to 1.38.
    * - DAC recovery
      - The DAC reference recovered from a quench in about 30 ns while the
        kick came 25 ns after the release.

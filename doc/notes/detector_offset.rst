@@ -158,3 +158,7 @@ remains the next step.
 A trip near 20 mV was tried with the threshold offset reversed, and 12 of
 30 seeds at tt fell outside 0.5 to 1.5 of it (note "A lower trip level for
 the oscillation detector"). The present trip level of about 38 mV is kept.
+
+Later change. A cascode gain stage now sits ahead of each follower, and the
+rows judge a nominal trip of 12 mV of tank swing (note "A gain stage ahead
+of the oscillation detector").

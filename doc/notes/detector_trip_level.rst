@@ -146,6 +146,11 @@ the threshold during the quench with inputs of equal impedance (note
 auto-zeroed preamplifier ahead of the latch would do this. The wider
 follower is worth keeping in either case.
 
+Later change. A gain stage of about 3 ahead of each follower, AC-coupled on
+both sides, lowered the trip to about 12 mV of tank swing with the
+followers still deciding near 37 mV, and the wider follower is now in the
+design (note "A gain stage ahead of the oscillation detector").
+
 Run time
 --------
 

@@ -1,0 +1,222 @@
+A gain stage ahead of the oscillation detector
+==============================================
+
+Each tank now drives its envelope follower through a cascode common-source
+stage with a gain of about 3.1 at 2.4 GHz, so the followers and the
+comparator still decide on a swing of about 37 mV at the follower gates
+while the trip referred to the tank falls to about 12 mV.
+
+Cause
+-----
+
+The calibration search was valid at ff_hot alone. At tt, ss_cold, ss_hot
+and ff_cold the lowest oscillating trial lay 1.1 to 1.5 codes above the
+zero-damping code that AC finds, and validity allows one. The common-mode
+envelopes of the calibrated transients of commit 0548140 (``signoff sim
+signoff/qtank.toml calibrated --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0``, 2026-12-24) show why.
+
+* The kick rings each tank at 50 to 60 mV of common mode. Near the
+  zero-damping code the transconductors' compression pulls that down to
+  about 22 mV 50 ns after the kick and 14 to 16 mV 100 ns after it.
+* One code below the zero the ring decays with a time constant near 10 ns
+  and is gone by the strobe.
+* One code above the zero the limit cycle is only 50 to 60 mV, and 0.4 to
+  0.5 codes above it 25 to 35 mV.
+
+With a trip near 38 mV of tank swing the decision point lay 0.4 to 0.9
+codes above the zero, so whenever the zero's fractional part was large the
+lowest oscillating trial fell more than a code above it. The decision point
+must sit at or just below the zero, which needs a trip of about 10 to
+14 mV of tank swing at every corner with the strobe 50 ns after the kick.
+A lower trip on the follower detector alone failed the 30-seed spread
+(note "A lower trip level for the oscillation detector"), because the
+followers' and the comparator's offsets are too large against the
+rectified shift of a 12 mV tone.
+
+Design
+------
+
+The gain stages sit inside qtank_detector, one per tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Reason
+   * - Input coupling
+     - cap_cmim 12/12 (0.22 pF)
+     - a 0.85 divider against the amplifier gate, about 32 fF seen by the tank
+   * - Gate feed
+     - rhigh 18 kohm to gain_bias
+     - 5 ns with the input coupling
+   * - Amplifier
+     - nmos 20/0.13, 10 fingers, 330 uA at tt
+     - one twentieth of it is the bias diode
+   * - Cascode
+     - nmos 8/0.13, 4 fingers
+     - keeps the Miller load off the tank
+   * - Load
+     - rppd 1/7 (1.87 kohm)
+     - 0.62 V drop at tt
+   * - Output coupling
+     - cap_cmim 10/10 (0.15 pF)
+     - a 0.92 divider against the follower gate
+   * - Follower feed
+     - rhigh 27 kohm to average
+     - 4 ns with the output coupling
+
+The amplifiers take their current from the constant-gm DAC reference. A
+pmos of one finger of the DAC diode mirrors about 19 uA from dacref into an
+nmos diode, and an rppd of 18.4 kohm above that diode sets the cascode
+gates about 0.35 V above the amplifier gates. The diode node carries 1 pF
+and the cascode gate line 0.5 pF. The amplifiers' gm then follows 1/R of
+the reference's rppd and their gain follows the ratio of two rppd, so the
+corners move the gain much less than a fixed current from ib would.
+
+Each follower gate is AC-coupled from its stage and held through rhigh at
+average, the node that biases the replica. A DC difference between the two
+stages therefore never reaches det less thr. The tail's step at the
+kick (about 8 mV on each tank) and the release of the transconductors
+pass through both couplings. In the tt deck with quiet tanks the follower
+gate jumps 17 mV at the kick and lies within 0.1 mV of average from 40 ns
+after it.
+
+The followers and the eight replica copies are now 8/0.5 with four fingers,
+the same gate area as before. That device rectifies about 35% more than the
+4/1 follower (note "A lower trip level for the oscillation detector",
+section Rectified shift), and it no longer loads a tank. The threshold
+offset is 2.9 kohm of rppd at 2 uA (5.8 mV), which puts the quiet margin
+near 6 mV at every corner.
+
+The stages stay on at all times and draw about 0.68 mA at tt (0.82 mW),
+which the operating point of the detector testbench's tt deck gave. The
+same deck run with ``ngspice -b`` and a 12 mV tone (2026-12-24) gave
+36.98 mV at the follower gate for 12.02 mV on the tank, a gain of 3.08. The
+dividers in the table come from scratch AC decks of one stage.
+
+Testbench
+---------
+
+The detector testbench follows the shorter trial. The quench is released
+75 ns before the strobe, the tail closes 50 ns before it, and the tone
+starts 30 ns before it. The DAC reference and the DAC at code 0 are in the
+deck, because the stages take their bias from dacref and the DAC's release
+kicks it. The ratio and the bisection use a nominal trip of 12 mV.
+
+Results
+-------
+
+Corners, ``signoff sim signoff/qtank.toml detector --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` (2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - margin_mv
+     - trip_mv
+   * - tt
+     - 6.17
+     - 12.06
+   * - ss_cold
+     - 6.12
+     - 12.82
+   * - ss_hot
+     - 5.93
+     - 14.87
+   * - ff_cold
+     - 6.38
+     - 10.45
+   * - ff_hot
+     - 6.04
+     - 13.52
+
+Mismatch, ``signoff sim signoff/qtank.toml detector --corner tt --samples
+30 -j 3`` (2026-12-24): every seed trips between 8.06 and 16.54 mV, ratios
+0.672 (sample 24) to 1.378 (sample 27) against the row's 0.5 to 1.5. No
+seed trips with the tanks quiet. The quiet margin runs from 3.75 to 8.30 mV
+(standard deviation 1.05 mV), and sample 4, which tripped with quiet tanks
+before, trips at 11.95 mV.
+
+Loading of the tanks, ``signoff sim signoff/qtank.toml tank --corner tt``
+and ``signoff sim signoff/qtank.toml dac --corner tt`` (and ``--corner
+ff_hot`` for the dac bench), before (commit 0548140) and after
+(2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - tt, zero-damping code of the common mode at band 9
+     - 14.90
+     - 15.16
+   * - tt, zero-damping codes at band 8, common and differential
+     - 15.12, 21.19
+     - 15.38, 21.55
+   * - tt, peak of band 9 at code 12
+     - 2403.3 MHz
+     - 2394.6 MHz
+   * - tt, Re(Zin) of one active inductor at codes 0 and 28
+     - 4.737, -2.820 ohm
+     - 4.730, -2.829 ohm
+   * - ff_hot, zero-damping code of the common mode at band 5
+     - 14.14
+     - 14.51
+   * - ff_hot, zero-damping codes at band 8, common and differential
+     - 13.44, 18.54
+     - 13.80, 19.00
+   * - ff_hot, peak of band 5 at code 10
+     - 2403.5 MHz
+     - 2394.1 MHz
+
+The stages move the zeros up by 0.26 code at tt and 0.37 code at ff_hot,
+where the cascode leaves saturation, and the peaks down by about 9 MHz,
+less than half a band step. The band chosen at both corners is unchanged.
+
+Attempts
+--------
+
+These figures are from scratch AC decks of one stage loaded by a follower,
+run with ``ngspice -b`` at the five corners (2026-12-24), and are not part
+of the project.
+
+* A plain common-source stage without cascode loaded each tank at tt with
+  0.07 to 0.26 mS and 35 to 60 fF through the Miller capacitance, and gave
+  at most 2.8 from tank to follower gate.
+* A cascode gate referred to vdd (vdd less 0.2 V) left too little headroom
+  at 1.08 V. The gain was 2.33 at ss_hot and 2.51 at ss_cold against 3.16
+  at tt.
+* A fixed current from ib gave gains from 2.25 (ff_hot) to 3.32 (ss_cold),
+  a ratio of 1.48 over the corners, against 1.21 for the same stage fed
+  from the DAC reference.
+* The first threshold offset (0.3 kohm) left a quiet margin of 0.4 mV and
+  a trip of 9.6 mV at tt. At 2.4 kohm the 30 seeds gave ratios from 0.558
+  to 1.36 against 12 mV, too close to the lower bound, and the offset was
+  raised to 2.9 kohm.
+
+Open points
+-----------
+
+At ff_hot the reference's current is highest (447 uA in each amplifier)
+and the load drops 0.88 V, so the cascode runs with 0.19 V across it
+against a saturation voltage of 0.30 V. The gain there is about 10% lower
+than at tt, which the trip of 13.5 mV shows, and the tank sees a little
+more loss. The calibrated runs on the new detector, with the shorter trial,
+have not been made.
+
+A supply tone reaches each follower gate through its load and the output
+coupling, while the replica gate follows average through its 40 ns filter.
+The tone therefore moves det less thr in a different way than before, and
+the supply_tone bench has not been run on the new detector.
+
+Run time
+--------
+
+One run of the detector testbench now takes about 38 CPU seconds against
+23 s before, because of the stages and the DAC in the deck. The 30-seed
+row costs about 1200 CPU seconds (31 runs, 1204 s of user time with
+``-j 3``) and the five corners 186 s.

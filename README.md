@@ -49,7 +49,11 @@ oscillating trial lies 1.1 to 1.5 codes above the zero damping that AC finds
 at the chosen band, one code more than validity allows: near the zero the
 kicked tank settles to a limit cycle smaller than the detector's trip level
 of about 38 mV within the two clocks before the strobe (notes: a trial just
-past the zero stays quiet at ff_hot, detector trip level). The mismatch
+past the zero stays quiet at ff_hot, detector trip level). The detector has
+since gained a cascode gain stage ahead of each follower and trips at 10.4
+to 14.9 mV of tank swing over the corners (note: a gain stage ahead of the
+oscillation detector). The calibrated runs have not been repeated on it,
+nor on the shorter trial that it is designed for. The mismatch
 samples were not run for this table, and `make mismatch` (20 seeds at tt)
 has not been run on this design. Every row that these runs miss stands in
 signoff/pending.
