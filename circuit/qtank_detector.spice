@@ -20,7 +20,7 @@ Xamplifier_p middle_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=10 $ 330 uA a
 Xcascode_p drain_p cascode_bias middle_p vss sg13_lv_nmos w=8u l=0.13u ng=4 $ keeps the Miller load off the tank
 Xload_p vdd drain_p vss rppd w=1u l=7u b=0 $ 1.87 kohm, a gain of 5.7 with the amplifier at low frequency
 Xoutput_cap_p drain_p follower_p cap_cmim w=10u l=10u $ 0.15 pF against about 12 fF of follower gate, a 0.92 divider
-Xfollower_feed_p follower_p average vss rhigh w=0.5u l=9u b=0 $ 27 kohm, 4.5 ns with the output cap
+Xfollower_feed_p follower_p outp vss rhigh w=0.5u l=36.8u b=0 $ 100 kohm from its own tank, so the stages' turn-on does not dump charge into average
 
 Xinput_cap_n outn gate_n cap_cmim w=12u l=12u
 Xgate_feed_n gate_n gain_bias vss rhigh w=0.5u l=6u b=0
@@ -28,7 +28,7 @@ Xamplifier_n middle_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10
 Xcascode_n drain_n cascode_bias middle_n vss sg13_lv_nmos w=8u l=0.13u ng=4
 Xload_n vdd drain_n vss rppd w=1u l=7u b=0
 Xoutput_cap_n drain_n follower_n cap_cmim w=10u l=10u
-Xfollower_feed_n follower_n average vss rhigh w=0.5u l=9u b=0
+Xfollower_feed_n follower_n outn vss rhigh w=0.5u l=36.8u b=0
 
 * envelope followers
 Xfollower_p vdd follower_p det vss sg13_lv_nmos w=8u l=0.5u ng=4 $ 1 uA each, wide and short so that it rectifies in weak inversion

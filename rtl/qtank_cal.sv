@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module qtank_cal #(
-    parameter int MARGIN = 4
+    parameter int MARGIN = 3
 ) (
     input  logic       clk,
     input  logic       start,

@@ -2,7 +2,7 @@
 
 module qtank_cal_tb;
 
-    localparam int  MARGIN       = 4;
+    localparam int  MARGIN       = 3;
     localparam real PERIOD       = 50.0;
     localparam int  DONE_EDGE    = 36;
     localparam int  HOLD_EDGES   = 40;

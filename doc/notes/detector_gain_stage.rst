@@ -9,30 +9,19 @@ while the trip referred to the tank falls to about 12 mV.
 Cause
 -----
 
-The calibration search was valid at ff_hot alone. At tt, ss_cold, ss_hot
-and ff_cold the lowest oscillating trial lay 1.1 to 1.5 codes above the
-zero-damping code that AC finds, and validity allows one. The common-mode
-envelopes of the calibrated transients of commit 0548140 (``signoff sim
-signoff/qtank.toml calibrated --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---samples 0``, 2026-12-24) show why.
-
-* The kick rings each tank at 50 to 60 mV of common mode. Near the
-  zero-damping code the transconductors' compression pulls that down to
-  about 22 mV 50 ns after the kick and 14 to 16 mV 100 ns after it.
-* One code below the zero the ring decays with a time constant near 10 ns
-  and is gone by the strobe.
-* One code above the zero the limit cycle is only 50 to 60 mV, and 0.4 to
-  0.5 codes above it 25 to 35 mV.
-
-With a trip near 38 mV of tank swing the decision point lay 0.4 to 0.9
-codes above the zero, so whenever the zero's fractional part was large the
-lowest oscillating trial fell more than a code above it. The decision point
-must sit at or just below the zero, which needs a trip of about 10 to
-14 mV of tank swing at every corner with the strobe 50 ns after the kick.
-A lower trip on the follower detector alone failed the 30-seed spread
-(note "A lower trip level for the oscillation detector"), because the
-followers' and the comparator's offsets are too large against the
-rectified shift of a 12 mV tone.
+The search decides a trial by the common-mode swing at the strobe, one
+clock after the kick. Near the zero-damping code the transconductors'
+compression leaves about 15 to 25 mV of the kicked ring by then, and a
+trial a code below the zero has decayed to a few mV (note "Where the search
+decides, and a strobe one clock after the kick"). With a trip near 38 mV of
+tank swing the decision point lay 0.4 to 0.9 codes above the zero, so
+whenever the zero's fractional part was large the lowest oscillating trial
+fell more than a code above it. The decision point must sit at or just
+below the zero, which needs a trip of about 10 to 14 mV of tank swing at
+every corner. A lower trip on the follower detector alone failed the
+30-seed spread (note "A lower trip level for the oscillation detector"),
+because the followers' and the comparator's offsets are too large against
+the rectified shift of a 12 mV tone.
 
 Design
 ------
@@ -64,8 +53,8 @@ The gain stages sit inside qtank_detector, one per tank.
      - cap_cmim 10/10 (0.15 pF)
      - a 0.92 divider against the follower gate
    * - Follower feed
-     - rhigh 27 kohm to average
-     - 4 ns with the output coupling
+     - rhigh 100 kohm to its own tank
+     - about 30 ns with the output coupling, and 0.04 mS on the tank
 
 The amplifiers take their current from the constant-gm DAC reference. A
 pmos of one finger of the DAC diode mirrors about 19 uA from dacref into an
@@ -76,12 +65,9 @@ the reference's rppd and their gain follows the ratio of two rppd, so the
 corners move the gain much less than a fixed current from ib would.
 
 Each follower gate is AC-coupled from its stage and held through rhigh at
-average, the node that biases the replica. A DC difference between the two
-stages therefore never reaches det less thr. The tail's step at the
-kick (about 8 mV on each tank) and the release of the transconductors
-pass through both couplings. In the tt deck with quiet tanks the follower
-gate jumps 17 mV at the kick and lies within 0.1 mV of average from 40 ns
-after it.
+its own tank's DC level, as the follower gates were before the stages came
+in, while the replica takes the tanks' filtered average. A DC difference
+between the two stages therefore never reaches det less thr.
 
 The followers and the eight replica copies are now 8/0.5 with four fingers,
 the same gate area as before. That device rectifies about 35% more than the
