@@ -1,11 +1,13 @@
 detector and comparator trip swing
-* rows detector_trip_spread and detector_trip_level
+* rows detector_trip_spread, detector_trip_level and detector_tone_quiet
 
 .param vdd=1.2
 .param swing=0
+.param tone_peak=0
+.param tone_delay=0
 
-* supply and reference
-Vdd vdd 0 {vdd}
+* supply with a 10 MHz tone, and reference
+Vdd vdd 0 dc {vdd} sin({vdd} {tone_peak} 10meg {tone_delay})
 Iref 0 iref 50u
 Rref iref 0 1meg
 Cref iref 0 1p
@@ -118,6 +120,35 @@ else
   let trip_ratio = trip_mv/($nominal*1e3)
   print trip_mv trip_ratio
 end
+
+* quiet tanks under a 20 mVpp supply tone, strobed at four phases of it
+alterparam swing=0
+alterparam tone_peak=10m
+set tone_trips = 0
+set tone_margin = 1e3
+foreach delay 5n 30n 55n 80n
+  alterparam tone_delay = $delay
+  reset
+  tran 1n 205n
+  meas tran detected_tone find v(det) at=183n
+  meas tran threshold_tone find v(thr) at=183n
+  meas tran level_tone find v(osc) at=203n
+  meas tran rail_tone find v(vdd) at=203n
+  let phase_margin = (threshold_tone - detected_tone)*1e3
+  if phase_margin lt $tone_margin
+    set tone_margin = "$&phase_margin"
+  end
+  if (level_tone gt 0.1*rail_tone) and (level_tone lt 0.9*rail_tone)
+    echo "error: the verdict under the tone at $delay is not a logic level"
+  end
+  if level_tone gt rail_tone/2
+    let trips = $tone_trips + 1
+    set tone_trips = "$&trips"
+  end
+end
+let tone_margin_mv = $tone_margin
+let tone_trips = $tone_trips
+print tone_margin_mv tone_trips
 .endc
 
 .end

@@ -41,23 +41,34 @@ Xsink det ib vss vss sg13_lv_nmos w=1u l=8u ng=1 $ 2 uA, one unit
 Xquench det quench discharge vss sg13_lv_nmos w=1u l=0.13u
 Xdischarge discharge ib vss vss sg13_lv_nmos w=5u l=8u ng=5 $ 10 uA, only while quench is high
 
-* replica at the tank level
-* Its gates and the follower gates take the tanks' filtered average rather than
-* vdd, because the coil resistance holds each tank 7 to 10 mV below vdd.
+* replica path
+* A third stage, its input on the tanks' filtered average, drives the replica
+* gates through the same coupling as a follower's, so that a supply tone or the
+* logic's ripple, which the tanks follow and the stages' gate bias does not,
+* reaches det and thr alike.
 Xaverage_p outp average vss rhigh w=0.5u l=29.4u b=0 $ 80 kohm, 0.01 mS on each tank
 Xaverage_n outn average vss rhigh w=0.5u l=29.4u b=0
 Xaverage_cap average vdd cap_cmim w=26u l=26u $ 1 pF, 40 ns against the carrier
 
+Xinput_cap_r average gate_r cap_cmim w=12u l=12u
+Xgate_feed_r gate_r gain_bias vss rhigh w=0.5u l=6u b=0
+Xamplifier_r middle_r gate_r vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+Xcascode_r drain_r cascode_bias middle_r vss sg13_lv_nmos w=8u l=0.13u ng=4
+Xload_r vdd drain_r vss rppd w=1u l=7u b=0
+Xoutput_cap_r drain_r replica_gate cap_cmim w=28u l=28u $ 1.2 pF, eight followers' couplings for eight replica gates
+Xreplica_feed_p replica_gate outp vss rhigh w=0.5u l=9.2u b=0 $ 25 kohm from each tank, the followers' 100 kohm for eight gates and two tanks
+Xreplica_feed_n replica_gate outn vss rhigh w=0.5u l=9.2u b=0
+
 * Eight copies of a follower at 1 uA each, so that the replica adds little to the
 * followers' own mismatch.
-Xreplica_1 vdd average replica vss sg13_lv_nmos w=8u l=0.5u ng=4
-Xreplica_2 vdd average replica vss sg13_lv_nmos w=8u l=0.5u ng=4
-Xreplica_3 vdd average replica vss sg13_lv_nmos w=8u l=0.5u ng=4
-Xreplica_4 vdd average replica vss sg13_lv_nmos w=8u l=0.5u ng=4
-Xreplica_5 vdd average replica vss sg13_lv_nmos w=8u l=0.5u ng=4
-Xreplica_6 vdd average replica vss sg13_lv_nmos w=8u l=0.5u ng=4
-Xreplica_7 vdd average replica vss sg13_lv_nmos w=8u l=0.5u ng=4
-Xreplica_8 vdd average replica vss sg13_lv_nmos w=8u l=0.5u ng=4
+Xreplica_1 vdd replica_gate replica vss sg13_lv_nmos w=8u l=0.5u ng=4
+Xreplica_2 vdd replica_gate replica vss sg13_lv_nmos w=8u l=0.5u ng=4
+Xreplica_3 vdd replica_gate replica vss sg13_lv_nmos w=8u l=0.5u ng=4
+Xreplica_4 vdd replica_gate replica vss sg13_lv_nmos w=8u l=0.5u ng=4
+Xreplica_5 vdd replica_gate replica vss sg13_lv_nmos w=8u l=0.5u ng=4
+Xreplica_6 vdd replica_gate replica vss sg13_lv_nmos w=8u l=0.5u ng=4
+Xreplica_7 vdd replica_gate replica vss sg13_lv_nmos w=8u l=0.5u ng=4
+Xreplica_8 vdd replica_gate replica vss sg13_lv_nmos w=8u l=0.5u ng=4
 Xreplica_sink replica ib vss vss sg13_lv_nmos w=5u l=8u ng=5 $ 10 uA, replica 8 uA plus offset 2 uA
 
 * threshold offset
@@ -74,5 +85,8 @@ Cw_drain_p drain_p vss 5f
 Cw_drain_n drain_n vss 5f
 Cw_follower_p follower_p vss 5f
 Cw_follower_n follower_n vss 5f
+Cw_gate_r gate_r vss 5f
+Cw_drain_r drain_r vss 5f
+Cw_replica_gate replica_gate vss 10f
 
 .ends qtank_detector

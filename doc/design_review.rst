@@ -29,9 +29,10 @@ the results table of the README.
        filter, so the search landed 3 to 7 codes high.
      - high
      - The DAC feeds the transconductor sources and the gates sit at a fixed
-       bias. Each trial takes four clocks: code with the quench, gm on a
-       clock later, the kick at the next rising edge, the strobe two clocks
-       after the kick, the next quench half a clock after the strobe.
+       bias. Each trial takes three clocks: code with the quench, gm half a
+       clock later while the tail is open, the kick as the tail closes, the
+       strobe one clock after the kick, the next quench half a clock after
+       the strobe (note: where the search decides).
      - calibrated.valid (lowest oscillating trial within one code of the AC
        zero-damping code) and the logic bench, which checks the sequence
        clock by clock. Both met at tt.
@@ -217,8 +218,8 @@ README.
        times nominal) and detector_trip_level. Before: 6 of 30 seeds within
        the window, 7 tripping with the tanks quiet. After: 30 of 30, ratios
        0.84 to 1.49. With the gain stage ahead of the followers (note: a
-       gain stage ahead of the oscillation detector) the nominal is 12 mV
-       of tank swing and the 30 seeds give 0.67 to 1.38.
+       gain stage ahead of the oscillation detector) the nominal is 14 mV
+       of tank swing and the 30 seeds give 0.77 to 1.33 (commit f8ccb27).
    * - DAC recovery
      - The DAC reference recovered from a quench in about 30 ns while the
        kick came 25 ns after the release.

@@ -89,12 +89,13 @@ The detector testbench follows the shorter trial. The quench is released
 75 ns before the strobe, the tail closes 50 ns before it, and the tone
 starts 30 ns before it. The DAC reference and the DAC at code 0 are in the
 deck, because the stages take their bias from dacref and the DAC's release
-kicks it. The ratio and the bisection use a nominal trip of 12 mV.
+kicks it. The ratio and the bisection use a nominal trip of 14 mV.
 
 Results
 -------
 
-Corners, ``signoff sim signoff/qtank.toml detector --corner
+The first form of the design held each follower gate at average through
+27 kohm. Corners, ``signoff sim signoff/qtank.toml detector --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` (2026-12-24):
 
 .. list-table::
@@ -119,9 +120,10 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` (2026-12-24):
      - 6.04
      - 13.52
 
-Mismatch, ``signoff sim signoff/qtank.toml detector --corner tt --samples
-30 -j 3`` (2026-12-24): every seed trips between 8.06 and 16.54 mV, ratios
-0.672 (sample 24) to 1.378 (sample 27) against the row's 0.5 to 1.5. No
+Mismatch of the first form, ``signoff sim signoff/qtank.toml detector
+--corner tt --samples 30 -j 3`` (2026-12-24): every seed trips between
+8.06 and 16.54 mV, ratios 0.672 (sample 24) to 1.378 (sample 27) against
+12 mV and the row's 0.5 to 1.5. No
 seed trips with the tanks quiet. The quiet margin runs from 3.75 to 8.30 mV
 (standard deviation 1.05 mV), and sample 4, which tripped with quiet tanks
 before, trips at 11.95 mV.
@@ -163,6 +165,72 @@ The stages move the zeros up by 0.26 code at tt and 0.37 code at ff_hot,
 where the cascode leaves saturation, and the peaks down by about 9 MHz,
 less than half a band step. The band chosen at both corners is unchanged.
 
+Follower gates held at their tanks
+----------------------------------
+
+The first form failed the calibrated bench at four corners before any
+trial was judged (``signoff sim signoff/qtank.toml calibrated --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, 2026-12-24). The check that
+the AC and the transient netlists hold the same circuit found thr before
+start 7.61 mV below its AC operating point at ss_cold, 2.90 mV at ss_hot,
+0.65 mV at tt and 0.55 mV at ff_hot, against 0.5 mV allowed.
+
+Cause. The stages draw no current until the DAC reference has started,
+about 250 ns into the run at ss_cold. Each drain then falls by 0.42 V, and
+through the output coupling and the follower feed that step pulled average
+down by 51 mV. Average recovered with a time constant near 45 ns, so at
+start, 500 ns after the supply ramp, thr was still settling. A scratch
+copy of the ss_cold run (``ngspice -b``, 2026-12-24) showed that a smaller
+average capacitor (0.25 and 0.12 pF against 1 pF) left the same time
+constant, because the coupling capacitors and the feeds set it.
+
+Fix. Each follower gate is held at its own tank through 100 kohm of rhigh,
+a stiff node that takes the stages' turn-on without moving average. In the
+same scratch run thr lay within 0.05 mV of its AC value from 500 ns on.
+The feed carries the tank's swing less the inverted stage output, about
+3.8 times the swing, so it adds about 0.04 mS of loss to each tank. The
+follower gate now settles with about 30 ns after a step, and the testbench's
+quiet margin rose by about 2.6 mV at tt, because the release and the kick
+still leave part of their step on the follower gates at the strobe. The
+trip at tt rose from 12.1 to 14.1 mV, and the nominal of both rows is now
+14 mV. A higher trip moves the decision point only a little, because below
+the zero the kicked ring falls by a factor of about 1.7 for each tenth of a
+code by the strobe (note "Where the search decides, and a strobe one clock
+after the kick").
+
+Corners, ``signoff sim signoff/qtank.toml detector --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` (commit f8ccb27,
+2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - margin_mv
+     - trip_mv
+   * - tt
+     - 8.78
+     - 14.30
+   * - ss_cold
+     - 7.45
+     - 14.36
+   * - ss_hot
+     - 8.13
+     - 17.34
+   * - ff_cold
+     - 8.77
+     - 12.27
+   * - ff_hot
+     - 7.90
+     - 15.71
+
+Mismatch, ``signoff sim signoff/qtank.toml detector --corner tt --samples
+30 -j 4`` (commit f8ccb27, 2026-12-24): every seed trips between 0.774 and
+1.329 times 14 mV, and none with the tanks quiet.
+
+The calibrated bench then found a valid code at all five corners (README,
+Results).
+
 Attempts
 --------
 
@@ -191,8 +259,7 @@ At ff_hot the reference's current is highest (447 uA in each amplifier)
 and the load drops 0.88 V, so the cascode runs with 0.19 V across it
 against a saturation voltage of 0.30 V. The gain there is about 10% lower
 than at tt, which the trip of 13.5 mV shows, and the tank sees a little
-more loss. The calibrated runs on the new detector, with the shorter trial,
-have not been made.
+more loss.
 
 A supply tone reaches each follower gate through its load and the output
 coupling, while the replica gate follows average through its 40 ns filter.

@@ -81,3 +81,39 @@ tank swing puts the decision point 0.2 to 0.5 codes below the zero. The
 detector cannot reach that level with its own offsets (note: a lower trip
 level for the oscillation detector), so it gains an amplifier ahead of its
 followers (note: gain ahead of the oscillation detector).
+
+Margin
+------
+
+With the decision point at or just below the zero, the lowest oscillating
+trial lies about half a code lower on average than before, and a margin of
+4 codes would leave the fast corners short of gain. The final AC of the
+calibrated bench, run by hand at fixed codes in the ff_hot and ff_cold
+folders of the three-clock run above (2026-12-24), gave 11.51 dB at code 10
+and 12.59 dB at code 11 at ff_hot (band 5, zero 14.14), and 10.95, 12.08
+and 13.34 dB at codes 5, 6 and 7 at ff_cold (band 5, zero 9.79), about
+1.1 dB a code. The margin is therefore 3 codes, which puts the final code
+2.1 to 3.1 codes below the zero, as the margin of 4 did with the decision
+point above it.
+
+Result
+------
+
+With the gain stage ahead of the detector, the three-clock trial and a
+margin of 3 codes, ``signoff sim signoff/qtank.toml calibrated --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` (commit f8ccb27,
+2026-12-24) found a valid code at every corner.
+
+======= ==== ===== ======================== ====== ====
+Corner  Band Zero  Trials (code:oscillates) Lowest Code
+======= ==== ===== ======================== ====== ====
+tt      9    15.23 16:1 8:0 12:0 14:0 15:0  16     13
+ss_cold 14   16.71 16:0 24:1 20:1 18:1 17:1 17     14
+ss_hot  13   24.01 16:0 24:1 20:0 22:0 23:0 24     21
+ff_cold 5    10.02 16:1 8:0 12:1 10:1 9:0   10     7
+ff_hot  5    14.61 16:1 8:0 12:0 14:0 15:1  15     12
+======= ==== ===== ======================== ====== ====
+
+The trial 0.23 codes below the zero at tt read quiet, and those 0.01 and
+0.02 codes below it at ss_hot and ff_cold read oscillating, so the
+decision point lies near 0.1 code below the zero.
