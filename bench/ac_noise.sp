@@ -172,10 +172,10 @@ if final_run > 0
   alterparam done = 0
   reset
   op
-  let threshold = v(xdut.thr)
+  let detector_bias = v(xdut.xdet.gain_bias)
   let reference = v(xdut.dacref)
   let bias = v(xdut.nbias)
-  echo reset_point_v $&threshold $&reference $&bias
+  echo reset_point_v $&detector_bias $&reference $&bias
 
   alterparam code = $&code_first
   alterparam quench = 0

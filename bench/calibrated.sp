@@ -117,13 +117,13 @@ option reltol=$&tolerance abstol=$&current_tolerance vntol=$&voltage_tolerance
 save v(outp) v(outn) v(vdd) i(vamm) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.quench) v(xdut.kick) v(xdut.strobe) v(xdut.osc)
 + v(xdut.lc0) v(xdut.lc1) v(xdut.lc2) v(xdut.lc3) v(xdut.lc4)
-+ v(xdut.xana.thr) v(xdut.xana.dacref) v(xdut.xana.nbias)
++ v(xdut.xana.xdet.gain_bias) v(xdut.xana.dacref) v(xdut.xana.nbias)
 tran 5p $&stop 0 $&max_step
 rusage totiter traniter tranpoints accept rejected time
 wrdata transient.txt v(outp) v(outn) v(vdd) i(vamm) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.quench) v(xdut.kick) v(xdut.strobe) v(xdut.osc)
 + v(xdut.lc0) v(xdut.lc1) v(xdut.lc2) v(xdut.lc3) v(xdut.lc4)
-+ v(xdut.xana.thr) v(xdut.xana.dacref) v(xdut.xana.nbias)
++ v(xdut.xana.xdet.gain_bias) v(xdut.xana.dacref) v(xdut.xana.nbias)
 .endc
 
 .end

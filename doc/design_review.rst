@@ -184,8 +184,12 @@ README.
        different orders, so one mismatch sample was two circuits.
      - high
      - The IP top instantiates qtank_analog before its pin buffers, and the
-       calibrated bench fails when thr, dacref or nbias before start differ
-       by more than 0.5 mV between its AC and transient netlists.
+       calibrated bench fails when the detector's gain-stage bias, dacref or
+       nbias before start differ by more than 0.5 mV between its AC and
+       transient netlists. The detector's node was thr until the gain
+       stages came in; since then the logic's ripple, amplified on the
+       follower and replica gates, shifts thr in the transient by up to
+       0.5 mV at ss_cold, which the AC operating point cannot show.
      - The check at every corner and seed. With the old order, tt sample 1
        differed by 1.08 mV on nbias and 0.53 mV on dacref (the detector
        threshold alone, 0.11 mV, would not have caught it).
@@ -261,3 +265,83 @@ README.
        cut's circuits 189 s against 608 s; with both cells extracted 1061 s
        unmerged against 502 s merged (first cut's step control). Runs in
        which the tanks ring after done still take 370 to 1200 s (README).
+
+Fourth review
+-------------
+
+The three-clock trial, the gain stages ahead of the detector and the margin
+of 3 codes were reviewed on the design of commit f8ccb27 by working cases
+through the logic clock by clock and through short ngspice decks of the
+detector testbench and of the analog top with the mismatch models
+(2026-12-24). The logic's sequence, the comparator's settling before the
+logic reads it, the detector's settling after a quench release at codes up
+to 16 and the tanks' loading by the gain stages were worked and held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - V1
+     - A 20 mVpp 10 MHz supply tone tripped the comparator with the tanks
+       quiet. The tanks follow vdd while the gain stages' gate bias does
+       not, so about a quarter of the tone passed the input coupling, was
+       amplified 5.7 times and reached the follower gates, while the
+       replica gate followed average. The quiet margin swung by 11.7 mV
+       each way against 6.3 mV at tt.
+     - high
+     - A third gain stage with its input on average drives the replica
+       gates through the couplings of eight followers, so the tone reaches
+       det and thr alike (note: a gain stage ahead of the oscillation
+       detector, section Replica path).
+     - Row detector_tone_quiet (detector testbench, quiet tanks, the tone at
+       four phases 90 degrees apart, every corner). Before (commit
+       f8ccb27's detector): one trip in four at tt and at ss_cold, worst
+       margins -3.16 and -6.23 mV. After (commit a467bb2): no trip, worst
+       margins 4.88 and 4.56 mV.
+   * - V2
+     - The logic's ripple (4 mA for 1 ns) just after the strobe took the
+       quiet margin to -2.25 mV at tt, code 8, in a deck of the analog top,
+       a near-metastable decision that read quiet at the nominal seed. The
+       detector testbench has an ideal supply and cannot show it.
+     - medium
+     - The replica path of V1, because the ripple reaches the tanks through
+       the supply as the tone does.
+     - The calibrated bench, which holds the package, the decap and the
+       ripple, at five corners and three seeds each in CI and 20 seeds at
+       tt (make mismatch). Not in the detector testbench.
+   * - V3
+     - With a margin of 3 codes and the decision point at or just below the
+       zero, the common mode keeps 2.0 to 3.0 codes of damping at the final
+       code, against the plan's 3. At band 8 the common-mode zero moves
+       about 0.076 code/K, so roughly 30 K of warming after calibration
+       would let the common mode oscillate.
+     - medium
+     - Margin 3 kept, because a margin of 4 leaves ff_cold near 12 dB (note:
+       where the search decides, section Margin). The plan's 3 codes of
+       damping become 2.
+     - Rows ringdown, ringdown_mismatch and the idle check of cal_valid.
+       Open: the temperature drift that the calibrated code allows, a
+       figure of the datasheet that is not written yet.
+   * - V4
+     - At ss_hot the trial 0.01 code below the zero rang at 17.7 mV at the
+       strobe against a trip of 17.34 mV. A seed that raised the trip by
+       4.6 mV would move the decision 0.17 code above the zero, and the
+       search would be invalid whenever the zero's fractional part was
+       above about 0.83.
+     - medium
+     - No change beyond V1, which lowered the trip at tt from 14.1 to
+       12.6 mV.
+     - cal_valid at three seeds at each corner in CI, and make mismatch at
+       tt.
+   * - V5
+     - The gain stages are short of headroom at the hot corners (cascode
+       V_DS 0.205 V at ff_hot, amplifier V_DS 0.21 V at ss_hot), which
+       raises the trip there to 15.7 and 17.3 mV.
+     - low
+     - None. The trip stays inside the row's 7 to 21 mV.
+     - Row detector_trip_level at every corner.

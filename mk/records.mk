@@ -4,7 +4,7 @@ JOBS ?= 8
 
 .PHONY: crossings
 
-# the dac and band benches at every crossing of process, passives, supply and temperature;
+# the dac, band and detector benches at every crossing of process, passives, supply and temperature;
 # outside CI, results in build/crossings/BENCH/spec/table.md
 crossings: build
-	signoff sim bench/crossings.toml dac band --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) -j $(JOBS) --samples 0 --out build/crossings
+	signoff sim bench/crossings.toml dac band detector --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) -j $(JOBS) --samples 0 --out build/crossings

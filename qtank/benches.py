@@ -28,7 +28,7 @@ BURST_EMF_V = 5e-3
 # same circuit gives them within 0.25 mV at tt and ss_cold, while another
 # mismatch draw moves nbias by about 1 mV and dacref by about 3 mV. The input
 # gates are left out, because they are still settling when start rises.
-RESET_NODES = ["thr", "dacref", "nbias"]
+RESET_NODES = ["xdet.gain_bias", "dacref", "nbias"]
 RESET_AGREEMENT_V = 0.5e-3
 
 DRAWN_CELLS = ["qtank_input_pair", "qtank_gm_pair"]

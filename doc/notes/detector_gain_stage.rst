@@ -76,7 +76,7 @@ section Rectified shift), and it no longer loads a tank. The threshold
 offset is 2.9 kohm of rppd at 2 uA (5.8 mV), which puts the quiet margin
 near 6 mV at every corner.
 
-The stages stay on at all times and draw about 0.68 mA at tt (0.82 mW),
+The two stages stay on at all times and draw about 0.68 mA at tt (0.82 mW),
 which the operating point of the detector testbench's tt deck gave. The
 same deck run with ``ngspice -b`` and a 12 mV tone (2026-12-24) gave
 36.98 mV at the follower gate for 12.02 mV on the tank, a gain of 3.08. The
@@ -231,6 +231,81 @@ Mismatch, ``signoff sim signoff/qtank.toml detector --corner tt --samples
 The calibrated bench then found a valid code at all five corners (README,
 Results).
 
+Replica path
+------------
+
+A supply tone tripped the comparator of the design above with the tanks
+quiet. The tanks follow vdd through their coils, while each stage's gate is
+held at gain_bias, which does not, so about a quarter of a 10 MHz tone
+passed the input coupling, was amplified 5.7 times and reached the follower
+gates. The replica gates followed average, which follows vdd, and det less
+thr moved by up to 11.7 mV each way over a period of the tone.
+
+A third stage, identical to the other two, now takes its input from
+average and drives the replica gates through 1.2 pF, the couplings of eight
+followers for the eight replica gates, with 25 kohm from each tank holding
+them at the tanks' mean level. A move of the supply then reaches the
+followers and the replica alike. The stage draws another 0.33 mA at tt.
+
+The detector testbench now also runs the quiet tanks under a 20 mVpp
+10 MHz supply tone, strobed at four phases of the tone 90 degrees apart,
+and prints the worst quiet margin (tone_margin_mv) and the number of
+strobes that trip (tone_trips, row detector_tone_quiet, none allowed).
+``signoff sim signoff/qtank.toml detector --corner tt,ss_cold --samples 0
+-j 2`` (2026-12-24) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - margin_mv
+     - tone_margin_mv
+     - tone_trips
+     - trip_mv
+   * - commit f8ccb27, replica at average
+     - tt
+     - 8.78
+     - -3.16
+     - 1
+     - 14.14
+   * - commit f8ccb27, replica at average
+     - ss_cold
+     - 7.45
+     - -6.23
+     - 1
+     - 14.48
+   * - commit a467bb2, replica path
+     - tt
+     - 7.26
+     - 4.88
+     - 0
+     - 12.58
+   * - commit a467bb2, replica path
+     - ss_cold
+     - 7.23
+     - 4.56
+     - 0
+     - 13.64
+
+The first two rows come from a copy of commit f8ccb27 with the new
+testbench. The tone still moves det less thr by about 2.5 mV, because the
+replica's coupling loads its stage a little more than a follower's does.
+The logic's ripple reaches the tanks through the supply in the same way,
+and the calibrated bench, which holds the package and the ripple, judges
+that case.
+
+The replica gates now carry the supply's ripple amplified, as the follower
+gates do, and the replica rectifies it. In ``signoff run
+signoff/qtank.toml`` on commit a467bb2 (2026-12-24) thr before start lay
+0.38 to 0.51 mV below its AC operating point at ss_cold, over the nominal
+run and three seeds, and 0.14 to 0.26 mV above it at tt, ff_cold and
+ff_hot, where the circuit's operating point has no ripple. The calibrated
+bench's check that its AC and transient netlists hold the same circuit
+therefore compares the gain stages' bias node instead of thr (third review
+of the design review, case T3). Across seeds that node moves by more than
+thr does, and it carries no ripple.
+
 Attempts
 --------
 
@@ -260,11 +335,6 @@ and the load drops 0.88 V, so the cascode runs with 0.19 V across it
 against a saturation voltage of 0.30 V. The gain there is about 10% lower
 than at tt, which the trip of 13.5 mV shows, and the tank sees a little
 more loss.
-
-A supply tone reaches each follower gate through its load and the output
-coupling, while the replica gate follows average through its 40 ns filter.
-The tone therefore moves det less thr in a different way than before, and
-the supply_tone bench has not been run on the new detector.
 
 Run time
 --------

@@ -9,8 +9,12 @@ transconductor drives the secondary so that the mutual inductance cancels most
 of the coil loss (the transformer based active inductance of Scandurra and
 Ciofi, "Design of transformer based CMOS active inductances", Section 2). At
 start-up a successive-approximation loop finds the lowest transconductor code
-at which the tanks oscillate and backs off by a fixed margin of 4 codes, which
-leaves a high but stable Q.
+at which the tanks oscillate and backs off by a fixed margin of 3 codes, which
+leaves a high but stable Q. Each trial quenches the tanks, loads the trial
+code, kicks them by cycling the input pair's tail for one clock and reads
+the oscillation detector one clock after the tail closes, when a code just
+past the zero damping still rings above the detector's trip of about 13 mV
+of tank swing and a code below it has decayed.
 
 ```
             vdd                 vdd                          vdd
@@ -123,8 +127,9 @@ make check        # what CI runs: pytest, the logic benches, then signoff run on
 
 Other targets: `make layout` and `make extract` (the drawn cells into
 build/layout and their merged extractions into build/extracted/merged),
-`make layout-png` (the pictures in doc/), `make crossings` (the dac and band
-benches at the 16 crossings of process, passives, supply and temperature)
+`make layout-png` (the pictures in doc/), `make crossings` (the dac, band and
+detector benches at the 16 crossings of process, passives, supply and
+temperature)
 and `make mismatch` (the calibrated bench at tt for 20 fixed seeds). None of
 these last three is part of CI.
 
