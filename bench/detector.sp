@@ -67,10 +67,10 @@ Cosc osc 0 5f
 set num_threads=1
 save v(outp) v(det) v(thr) v(osc) v(vdd)
 
-* The ratio is taken to the 14 mV that the detector gives at tt, which puts the
+* The ratio is taken to the 12.5 mV that the detector gives at tt, which puts the
 * decision 50 ns after the kick at or just below the zero-damping code
 * (note "A gain stage ahead of the oscillation detector").
-set nominal = 14e-3
+set nominal = 12.5e-3
 
 * quiet tanks
 alterparam swing=0

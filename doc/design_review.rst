@@ -222,8 +222,9 @@ README.
        times nominal) and detector_trip_level. Before: 6 of 30 seeds within
        the window, 7 tripping with the tanks quiet. After: 30 of 30, ratios
        0.84 to 1.49. With the gain stage ahead of the followers (note: a
-       gain stage ahead of the oscillation detector) the nominal is 14 mV
-       of tank swing and the 30 seeds give 0.77 to 1.33 (commit f8ccb27).
+       gain stage ahead of the oscillation detector) and its replica path
+       the nominal is 12.5 mV of tank swing and the 30 seeds give 0.60 to
+       1.41.
    * - DAC recovery
      - The DAC reference recovered from a quench in about 30 ns while the
        kick came 25 ns after the release.

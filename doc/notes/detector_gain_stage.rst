@@ -89,7 +89,7 @@ The detector testbench follows the shorter trial. The quench is released
 75 ns before the strobe, the tail closes 50 ns before it, and the tone
 starts 30 ns before it. The DAC reference and the DAC at code 0 are in the
 deck, because the stages take their bias from dacref and the DAC's release
-kicks it. The ratio and the bisection use a nominal trip of 14 mV.
+kicks it. The ratio and the bisection use a nominal trip of 12.5 mV.
 
 Results
 -------
@@ -289,7 +289,12 @@ strobes that trip (tone_trips, row detector_tone_quiet, none allowed).
      - 13.64
 
 The first two rows come from a copy of commit f8ccb27 with the new
-testbench. The tone still moves det less thr by about 2.5 mV, because the
+testbench. With the replica path the trip at tt fell to 12.6 mV, and the
+nominal of both rows is now 12.5 mV. ``signoff sim signoff/qtank.toml
+detector --corner tt --samples 30 -j 8`` on that nominal (2026-12-24) gave
+ratios from 0.597 to 1.415, and no seed tripped with the tanks quiet. In
+``signoff run signoff/qtank.toml`` on commit a467bb2 the trip ran from
+10.4 mV (ff_cold) to 15.9 mV (ss_hot) over the corners. The tone still moves det less thr by about 2.5 mV, because the
 replica's coupling loads its stage a little more than a follower's does.
 The logic's ripple reaches the tanks through the supply in the same way,
 and the calibrated bench, which holds the package and the ripple, judges

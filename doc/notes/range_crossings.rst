@@ -37,3 +37,35 @@ ends are the locked corners ff_cold and ss_hot themselves. With wcs
 passives the top band peaks 26 to 39 MHz above 2.4 GHz, which is the
 least tuning margin. Nothing failed, so no crossing was added as a row.
 The calibrated bench was not run at the crossings.
+
+After the detector gained its gain stages
+-----------------------------------------
+
+The run was repeated with the detector testbench added (``make crossings``,
+which now runs ``signoff sim bench/crossings.toml dac band detector`` at
+every crossing, on commit a467bb2, 2026-12-24). The gain stages load the
+tanks a little and moved the threshold codes up by 0.12 to 0.72 against
+the table above. Every crossing meets dac_threshold_code, band_step,
+detector_trip_level (7 to 21 mV) and detector_tone_quiet (no strobe of four
+trips under a 20 mVpp 10 MHz supply tone with the tanks quiet).
+
+===============  =========  ==========  =========  ==========
+Crossing         Threshold  Step (MHz)  Trip (mV)  Tone trips
+===============  =========  ==========  =========  ==========
+ff_bcs_1v08_85   17.44      19.2        15.73      0
+ff_bcs_1v08_m20  12.14      20.0        12.28      0
+ff_bcs_1v32_85   14.71      19.8        14.38      0
+ff_bcs_1v32_m20  10.09      20.6        10.45      0
+ff_wcs_1v08_85   21.10      16.3        16.16      0
+ff_wcs_1v08_m20  15.30      16.9        13.64      0
+ff_wcs_1v32_85   17.94      16.8        14.20      0
+ff_wcs_1v32_m20  12.59      17.3        12.31      0
+ss_bcs_1v08_85   20.11      18.1        15.93      0
+ss_bcs_1v08_m20  13.58      18.8        13.69      0
+ss_bcs_1v32_85   15.79      18.7        12.66      0
+ss_bcs_1v32_m20  10.62      19.3        10.96      0
+ss_wcs_1v08_85   24.13      15.3        15.88      0
+ss_wcs_1v08_m20  16.79      15.9        13.64      0
+ss_wcs_1v32_85   19.50      15.8        13.62      0
+ss_wcs_1v32_m20  13.42      16.3        11.70      0
+===============  =========  ==========  =========  ==========

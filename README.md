@@ -30,51 +30,110 @@ of tank swing and a code below it has decayed.
 Results
 -------
 
-The figures below come from `signoff sim signoff/qtank.toml calibrated
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on commit bb60be3
-(2026-12-24), with both drawn cells simulated from their extractions and the
-logic in the loop through ngspice's d_cosim. Every run starts from the
-hardest start that the ports allow: supply and iref ramp from zero over
-100 ns, start rises 500 ns later, and a -30 dBm carrier stands at the input
-from time zero until done. Gain, bandwidth and noise figure are referred to
-the differential EMF of the 100 ohm source. A run whose calibration is not
-valid prints none of the figures judged after calibration.
+The figures below come from `signoff run signoff/qtank.toml` on commit
+a467bb2 (2026-12-24, `-j 6`), which calibrates at the five corners and at
+three fixed mismatch seeds at each, with both drawn cells simulated from
+their extractions and the logic in the loop through ngspice's d_cosim.
+Every run starts from the hardest start that the ports allow: supply and
+iref ramp from zero over 100 ns, start rises 500 ns later, and a -30 dBm
+carrier stands at the input from time zero until done. Gain, bandwidth and
+noise figure are referred to the differential EMF of the 100 ohm source. A
+run whose calibration is not valid prints none of the figures judged after
+calibration.
 
 | Corner | Band | Trials (code:oscillates) | Code | AC zero (common mode) | Valid | Gain | -3 dB bandwidth | Noise figure | Residual | Power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 16:1 8:0 12:0 14:0 15:0 | 12 | 14.90 | no | | | | | |
-| ss_cold | 13 | 16:0 24:1 20:1 18:1 17:0 | 14 | 16.59 | no | | | | | |
-| ss_hot | 13 | 16:0 24:0 28:1 26:1 25:1 | 21 | 23.46 | no | | | | | |
-| ff_cold | 5 | 16:1 8:0 12:1 10:0 11:1 | 7 | 9.79 | no | | | | | |
-| ff_hot | 5 | 16:1 8:0 12:0 14:0 15:1 | 11 | 14.14 | yes | 12.6 dB | 248 MHz | 5.9 dB | 0.035 mV | 9.0 mW |
+| tt | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.31 | yes | 14.4 dB | 205 MHz | 5.1 dB | 0.043 mV | 8.3 mW |
+| tt seed 1 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.78 | yes | 13.9 dB | 215 MHz | 5.1 dB | 0.171 mV | 8.1 mW |
+| tt seed 2 | 10 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.51 | yes | 14.3 dB | 215 MHz | 5.0 dB | 0.548 mV | 8.1 mW |
+| tt seed 3 | 9 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.77 | yes | 13.9 dB | 222 MHz | 5.0 dB | 0.144 mV | 8.3 mW |
+| ss_cold | 14 | 16:0 24:1 20:1 18:1 17:1 | 14 | 16.79 | yes | 15.1 dB | 198 MHz | 4.2 dB | 0.044 mV | 5.9 mW |
+| ss_cold seed 1 | 13 | 16:0 24:1 20:1 18:1 17:0 | 15 | 17.62 | yes | 15.4 dB | 189 MHz | 4.3 dB | 0.168 mV | 5.9 mW |
+| ss_cold seed 2 |  | 16:0 24:1 20:1 18:1 17:0 |  |  | error |  |  |  |  |  |
+| ss_cold seed 3 | 13 | 16:0 24:1 20:1 18:1 17:1 | 14 | 16.36 | yes | 15.6 dB | 190 MHz | 4.1 dB | 0.140 mV | 6.0 mW |
+| ss_hot | 13 | 16:0 24:1 20:0 22:0 23:0 | 21 | 24.13 | yes | 14.2 dB | 198 MHz | 6.1 dB | 0.044 mV | 7.7 mW |
+| ss_hot seed 1 | 13 | 16:0 24:0 28:1 26:1 25:1 | 22 | 24.79 | yes | 14.5 dB | 190 MHz | 6.2 dB | 0.239 mV | 7.6 mW |
+| ss_hot seed 2 | 13 | 16:0 24:0 28:1 26:1 25:1 | 22 | 24.81 | yes | 14.5 dB | 195 MHz | 6.1 dB | 0.642 mV | 7.7 mW |
+| ss_hot seed 3 | 13 | 16:0 24:1 20:0 22:0 23:0 | 21 | 23.29 | yes | 14.8 dB | 187 MHz | 6.0 dB | 0.184 mV | 7.8 mW |
+| ff_cold | 5 | 16:1 8:0 12:1 10:1 9:0 | 7 | 10.09 | yes | 12.9 dB | 256 MHz | 4.2 dB | 0.037 mV | 8.9 mW |
+| ff_cold seed 1 |  | 16:1 8:0 12:1 10:0 11:1 |  |  | error |  |  |  |  |  |
+| ff_cold seed 2 |  | 16:1 8:0 12:1 10:0 11:1 |  |  | error |  |  |  |  |  |
+| ff_cold seed 3 |  | 16:1 8:0 12:1 10:1 9:0 |  |  | error |  |  |  |  |  |
+| ff_hot | 5 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.71 | yes | 13.1 dB | 231 MHz | 6.0 dB | 0.036 mV | 11.2 mW |
+| ff_hot seed 1 |  |  |  |  | error |  |  |  |  |  |
+| ff_hot seed 2 |  |  |  |  | error |  |  |  |  |  |
+| ff_hot seed 3 |  |  |  |  | error |  |  |  |  |  |
 
-The calibration is valid at ff_hot alone. At the other corners the lowest
-oscillating trial lies 1.1 to 1.5 codes above the zero damping that AC finds
-at the chosen band, one code more than validity allows: near the zero the
-kicked tank settles to a limit cycle smaller than the detector's trip level
-of about 38 mV within the two clocks before the strobe (notes: a trial just
-past the zero stays quiet at ff_hot, detector trip level). The detector has
-since gained a cascode gain stage ahead of each follower and trips at 10.4
-to 14.9 mV of tank swing over the corners (note: a gain stage ahead of the
-oscillation detector). The calibrated runs have not been repeated on it,
-nor on the shorter trial that it is designed for. The mismatch
-samples were not run for this table, and `make mismatch` (20 seeds at tt)
-has not been run on this design. Every row that these runs miss stands in
-signoff/pending.
+Every run that finished found a valid code: the lowest oscillating trial
+lies between 0.13 codes below and 0.71 codes above the zero damping that
+AC finds at the chosen band (0.53 below to 0.81 above over the 20 seeds of
+the mismatch record below), and the code is that trial less 3. Trials 0.09
+and 0.13 codes below the zero read oscillating, and every trial from 0.19
+codes below it read quiet except one at 0.53 (tt seed 17), so the decision
+lies between about 0.1 and 0.2 code below the zero (note: where the search
+decides). Seven seed
+runs did not finish in this run. In ss_cold seed 2 the check that the AC
+and transient netlists hold the same circuit stopped the run, because the
+logic's ripple, amplified on the detector's replica gates, shifted thr by
+0.51 mV in the transient; that check now compares the detector's bias node
+instead (design review, case T3). The ff_cold and ff_hot seeds started
+while that change was being made and read a deck and a driver of two
+different versions. Their trials, where printed, are shown.
 
-Figures that do not depend on validity, from `signoff sim
-signoff/qtank.toml band dac tank dac_recovery dac_reference_step
---samples 0` on commit bb60be3 at the five corners:
+Mismatch record. `make mismatch` (the calibrated bench at tt for 20 fixed
+seeds, two runs at a time) on commit 81ca3f6 (2026-12-24) found a valid
+code at all 20 seeds: code 12 or 13, gain 13.2 to 14.6 dB (standard
+deviation 0.30 dB), bandwidth 203 to 239 MHz, noise figure 4.96 to 5.2 dB,
+residual 0.065 to 0.77 mV (the row allows 1 mV), power 7.8 to 8.6 mW. The
+transient took 172 to 206 s of CPU and the AC and noise runs 59 to 68 s
+for each seed.
+
+| Corner | Band | Trials (code:oscillates) | Code | AC zero (common mode) | Valid | Gain | -3 dB bandwidth | Noise figure | Residual | Power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.31 | yes | 14.4 dB | 205 MHz | 5.1 dB | 0.043 mV | 8.3 mW |
+| tt seed 1 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.78 | yes | 13.9 dB | 215 MHz | 5.1 dB | 0.171 mV | 8.1 mW |
+| tt seed 2 | 10 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.51 | yes | 14.3 dB | 215 MHz | 5.0 dB | 0.548 mV | 8.1 mW |
+| tt seed 3 | 9 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.77 | yes | 13.9 dB | 222 MHz | 5.0 dB | 0.144 mV | 8.3 mW |
+| tt seed 4 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.49 | yes | 14.1 dB | 210 MHz | 5.1 dB | 0.302 mV | 8.3 mW |
+| tt seed 5 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.88 | yes | 13.7 dB | 215 MHz | 5.2 dB | 0.065 mV | 7.8 mW |
+| tt seed 6 | 10 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.66 | yes | 14.0 dB | 212 MHz | 5.2 dB | 0.153 mV | 8.2 mW |
+| tt seed 7 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.22 | yes | 14.6 dB | 208 MHz | 5.0 dB | 0.184 mV | 8.6 mW |
+| tt seed 8 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.30 | yes | 14.4 dB | 205 MHz | 5.1 dB | 0.456 mV | 8.3 mW |
+| tt seed 9 | 9 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.50 | yes | 14.0 dB | 215 MHz | 5.1 dB | 0.686 mV | 8.4 mW |
+| tt seed 10 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.34 | yes | 14.2 dB | 205 MHz | 5.2 dB | 0.103 mV | 7.9 mW |
+| tt seed 11 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.19 | yes | 14.4 dB | 203 MHz | 5.1 dB | 0.208 mV | 8.3 mW |
+| tt seed 12 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.86 | yes | 13.9 dB | 218 MHz | 5.1 dB | 0.542 mV | 8.2 mW |
+| tt seed 13 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.40 | yes | 14.2 dB | 208 MHz | 5.2 dB | 0.278 mV | 8.0 mW |
+| tt seed 14 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.73 | yes | 14.0 dB | 215 MHz | 5.1 dB | 0.481 mV | 8.3 mW |
+| tt seed 15 | 10 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.66 | yes | 14.0 dB | 212 MHz | 5.2 dB | 0.389 mV | 8.0 mW |
+| tt seed 16 | 10 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.97 | yes | 13.6 dB | 228 MHz | 5.1 dB | 0.287 mV | 8.1 mW |
+| tt seed 17 | 9 | 16:1 8:0 12:0 14:0 15:1 | 12 | 15.53 | yes | 13.2 dB | 239 MHz | 5.0 dB | 0.328 mV | 8.1 mW |
+| tt seed 18 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.40 | yes | 14.3 dB | 205 MHz | 5.2 dB | 0.293 mV | 8.4 mW |
+| tt seed 19 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.69 | yes | 14.1 dB | 215 MHz | 5.0 dB | 0.768 mV | 8.4 mW |
+| tt seed 20 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.37 | yes | 14.2 dB | 206 MHz | 5.2 dB | 0.132 mV | 8.3 mW |
+
+Figures that do not depend on validity, from the same `signoff run` on
+commit a467bb2 at the five corners:
 
 | Figure | Value | Limit |
 |---|---|---|
-| Zero-damping code at the band in use | 9.8 (ff_cold) to 23.5 (ss_hot) | 8 to 28 (own row) |
-| Largest band step | 15.6 (ss_hot) to 21.1 MHz (ff_cold) | at most 25 MHz |
-| Band range | 2223 to 2436 MHz at ss_cold, 2326 to 2597 MHz at ff_cold | |
-| Re(Zin) of one active inductor at 2.4 GHz, code 0 to 28, tt | 4.74 to -2.82 ohm, falling at every step | own row |
+| Zero-damping code at the band in use | 10.1 (ff_cold) to 24.1 (ss_hot) | 8 to 28 (own row) |
+| Largest band step | 15.3 (ss_hot) to 20.6 MHz (ff_cold) | at most 25 MHz |
+| Stretch: gain at 2.3 and 2.5 GHz after calibration | 12.97 to 15.68 dB and 12.71 to 13.89 dB | at least 12 dB |
+| Sidebands of a -40 dBm carrier under a 20 mVpp 10 MHz supply tone | -45.2 to -37.7 dBc, each run calibrated under the tone | at most -30 dBc |
+| Transconductor headroom V_SD - V_dsat at the calibrated code | 85 (ss_hot) to 242 mV | at least 50 mV (own row) |
 | Transconductor current at the kick against settled | at most 0.043 LSB (ss_cold) | 0.25 LSB (own row) |
 | DAC reference start-up after the supply ramp | 109 to 219 ns | 500 ns (own row) |
 | DAC reference loop after a 30 mV supply step | no ringing, settled in 13.4 to 16.2 ns | 10%, 20 ns (own rows) |
+| Detector trip, tank swing | 10.4 (ff_cold) to 15.9 mV (ss_hot) | 0.5 to 1.5 times the nominal (own row) |
+| Detector with quiet tanks under a 20 mVpp 10 MHz supply tone | no trip at four phases, every corner | none (own row) |
+
+The detector's 30-seed row and its nominal were moved to 12.5 mV after this
+run (note: a gain stage ahead of the oscillation detector). The stretch row
+iip3 has no figure, because the two-tone bench reads an IM3 slope of 0.25
+dB/dB at tt, outside the linear region. Every crossing of process, passives,
+supply and temperature meets the dac, band and detector rows (note: range
+crossings).
 
 The drawn cells pass their own configurations (DRC in the kit's KLayout
 deck, LVS by Magic and netgen, the kit rules LU.b and wide-metal spacing by
