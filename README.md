@@ -30,8 +30,9 @@ of tank swing and a code below it has decayed.
 Results
 -------
 
-The figures below come from `signoff run signoff/qtank.toml` on commit
-a467bb2 (2026-12-24, `-j 6`), which calibrates at the five corners and at
+The figures below come from the clean-clone CI run of commit 5b3b08c
+(`.ci/run` with an empty HOME, started 2026-12-24 18:20 UTC), whose
+`signoff run signoff/qtank.toml` calibrates at the five corners and at
 three fixed mismatch seeds at each, with both drawn cells simulated from
 their extractions and the logic in the loop through ngspice's d_cosim.
 Every run starts from the hardest start that the ports allow: supply and
@@ -39,46 +40,40 @@ iref ramp from zero over 100 ns, start rises 500 ns later, and a -30 dBm
 carrier stands at the input from time zero until done. Gain, bandwidth and
 noise figure are referred to the differential EMF of the 100 ohm source. A
 run whose calibration is not valid prints none of the figures judged after
-calibration.
+calibration. CPU seconds are those of one thread on a loaded machine.
 
-| Corner | Band | Trials (code:oscillates) | Code | AC zero (common mode) | Valid | Gain | -3 dB bandwidth | Noise figure | Residual | Power |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.31 | yes | 14.4 dB | 205 MHz | 5.1 dB | 0.043 mV | 8.3 mW |
-| tt seed 1 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.78 | yes | 13.9 dB | 215 MHz | 5.1 dB | 0.171 mV | 8.1 mW |
-| tt seed 2 | 10 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.51 | yes | 14.3 dB | 215 MHz | 5.0 dB | 0.548 mV | 8.1 mW |
-| tt seed 3 | 9 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.77 | yes | 13.9 dB | 222 MHz | 5.0 dB | 0.144 mV | 8.3 mW |
-| ss_cold | 14 | 16:0 24:1 20:1 18:1 17:1 | 14 | 16.79 | yes | 15.1 dB | 198 MHz | 4.2 dB | 0.044 mV | 5.9 mW |
-| ss_cold seed 1 | 13 | 16:0 24:1 20:1 18:1 17:0 | 15 | 17.62 | yes | 15.4 dB | 189 MHz | 4.3 dB | 0.168 mV | 5.9 mW |
-| ss_cold seed 2 |  | 16:0 24:1 20:1 18:1 17:0 |  |  | error |  |  |  |  |  |
-| ss_cold seed 3 | 13 | 16:0 24:1 20:1 18:1 17:1 | 14 | 16.36 | yes | 15.6 dB | 190 MHz | 4.1 dB | 0.140 mV | 6.0 mW |
-| ss_hot | 13 | 16:0 24:1 20:0 22:0 23:0 | 21 | 24.13 | yes | 14.2 dB | 198 MHz | 6.1 dB | 0.044 mV | 7.7 mW |
-| ss_hot seed 1 | 13 | 16:0 24:0 28:1 26:1 25:1 | 22 | 24.79 | yes | 14.5 dB | 190 MHz | 6.2 dB | 0.239 mV | 7.6 mW |
-| ss_hot seed 2 | 13 | 16:0 24:0 28:1 26:1 25:1 | 22 | 24.81 | yes | 14.5 dB | 195 MHz | 6.1 dB | 0.642 mV | 7.7 mW |
-| ss_hot seed 3 | 13 | 16:0 24:1 20:0 22:0 23:0 | 21 | 23.29 | yes | 14.8 dB | 187 MHz | 6.0 dB | 0.184 mV | 7.8 mW |
-| ff_cold | 5 | 16:1 8:0 12:1 10:1 9:0 | 7 | 10.09 | yes | 12.9 dB | 256 MHz | 4.2 dB | 0.037 mV | 8.9 mW |
-| ff_cold seed 1 |  | 16:1 8:0 12:1 10:0 11:1 |  |  | error |  |  |  |  |  |
-| ff_cold seed 2 |  | 16:1 8:0 12:1 10:0 11:1 |  |  | error |  |  |  |  |  |
-| ff_cold seed 3 |  | 16:1 8:0 12:1 10:1 9:0 |  |  | error |  |  |  |  |  |
-| ff_hot | 5 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.71 | yes | 13.1 dB | 231 MHz | 6.0 dB | 0.036 mV | 11.2 mW |
-| ff_hot seed 1 |  |  |  |  | error |  |  |  |  |  |
-| ff_hot seed 2 |  |  |  |  | error |  |  |  |  |  |
-| ff_hot seed 3 |  |  |  |  | error |  |  |  |  |  |
+| Corner | Band | Trials (code:oscillates) | Code | AC zero (common mode) | Valid | Gain | -3 dB bandwidth | Noise figure | Residual | Power | Transient CPU s | AC CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.31 | yes | 14.4 dB | 205 MHz | 5.1 dB | 0.043 mV | 8.3 mW | 159 | 59 |
+| tt seed 1 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.78 | yes | 13.9 dB | 215 MHz | 5.1 dB | 0.171 mV | 8.1 mW | 167 | 72 |
+| tt seed 2 | 10 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.51 | yes | 14.3 dB | 215 MHz | 5.0 dB | 0.548 mV | 8.1 mW | 178 | 65 |
+| tt seed 3 | 9 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.77 | yes | 13.9 dB | 222 MHz | 5.0 dB | 0.144 mV | 8.3 mW | 170 | 61 |
+| ss_cold | 14 | 16:0 24:1 20:1 18:1 17:1 | 14 | 16.79 | yes | 15.1 dB | 198 MHz | 4.2 dB | 0.044 mV | 5.9 mW | 190 | 81 |
+| ss_cold seed 1 | 13 | 16:0 24:1 20:1 18:1 17:0 | 15 | 17.62 | yes | 15.4 dB | 189 MHz | 4.3 dB | 0.168 mV | 5.9 mW | 194 | 81 |
+| ss_cold seed 2 | 14 | 16:0 24:1 20:1 18:1 17:0 | 15 | 17.39 | yes | 15.8 dB | 190 MHz | 4.1 dB | 0.512 mV | 6.0 mW | 202 | 72 |
+| ss_cold seed 3 | 13 | 16:0 24:1 20:1 18:1 17:1 | 14 | 16.36 | yes | 15.6 dB | 190 MHz | 4.1 dB | 0.140 mV | 6.0 mW | 192 | 66 |
+| ss_hot | 13 | 16:0 24:1 20:0 22:0 23:0 | 21 | 24.13 | yes | 14.2 dB | 198 MHz | 6.1 dB | 0.044 mV | 7.7 mW | 157 | 71 |
+| ss_hot seed 1 | 13 | 16:0 24:0 28:1 26:1 25:1 | 22 | 24.79 | yes | 14.5 dB | 190 MHz | 6.2 dB | 0.239 mV | 7.6 mW | 172 | 67 |
+| ss_hot seed 2 | 13 | 16:0 24:0 28:1 26:1 25:1 | 22 | 24.81 | yes | 14.5 dB | 195 MHz | 6.1 dB | 0.642 mV | 7.7 mW | 180 | 76 |
+| ss_hot seed 3 | 13 | 16:0 24:1 20:0 22:0 23:0 | 21 | 23.29 | yes | 14.8 dB | 187 MHz | 6.0 dB | 0.184 mV | 7.8 mW | 177 | 71 |
+| ff_cold | 5 | 16:1 8:0 12:1 10:1 9:0 | 7 | 10.09 | yes | 12.9 dB | 256 MHz | 4.2 dB | 0.037 mV | 8.9 mW | 176 | 56 |
+| ff_cold seed 1 | 5 | 16:1 8:0 12:1 10:0 11:1 | 8 | 10.43 | yes | 13.9 dB | 226 MHz | 4.3 dB | 0.143 mV | 8.8 mW | 185 | 63 |
+| ff_cold seed 2 | 5 | 16:1 8:0 12:1 10:0 11:1 | 8 | 10.36 | yes | 14.1 dB | 228 MHz | 4.2 dB | 0.484 mV | 8.9 mW | 190 | 59 |
+| ff_cold seed 3 | 5 | 16:1 8:0 12:1 10:1 9:0 | 7 | 9.73 | yes | 13.4 dB | 249 MHz | 4.1 dB | 0.133 mV | 9.1 mW | 196 | 56 |
+| ff_hot | 5 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.71 | yes | 13.1 dB | 231 MHz | 6.0 dB | 0.036 mV | 11.2 mW | 160 | 58 |
+| ff_hot seed 1 | 5 | 16:1 8:0 12:0 14:0 15:1 | 12 | 15.12 | yes | 12.7 dB | 240 MHz | 6.0 dB | 0.174 mV | 10.9 mW | 169 | 58 |
+| ff_hot seed 2 | 5 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.99 | yes | 12.9 dB | 240 MHz | 5.9 dB | 0.599 mV | 11.0 mW | 173 | 57 |
+| ff_hot seed 3 | 5 | 16:1 8:0 12:0 14:0 15:1 | 12 | 14.21 | yes | 13.7 dB | 220 MHz | 5.9 dB | 0.158 mV | 11.3 mW | 170 | 58 |
 
-Every run that finished found a valid code: the lowest oscillating trial
-lies between 0.13 codes below and 0.71 codes above the zero damping that
-AC finds at the chosen band (0.53 below to 0.81 above over the 20 seeds of
-the mismatch record below), and the code is that trial less 3. Trials 0.09
-and 0.13 codes below the zero read oscillating, and every trial from 0.19
-codes below it read quiet except one at 0.53 (tt seed 17), so the decision
-lies between about 0.1 and 0.2 code below the zero (note: where the search
-decides). Seven seed
-runs did not finish in this run. In ss_cold seed 2 the check that the AC
-and transient netlists hold the same circuit stopped the run, because the
-logic's ripple, amplified on the detector's replica gates, shifted thr by
-0.51 mV in the transient; that check now compares the detector's bias node
-instead (design review, case T3). The ff_cold and ff_hot seeds started
-while that change was being made and read a deck and a driver of two
-different versions. Their trials, where printed, are shown.
+Every run found a valid code in 20 clocks. The lowest oscillating trial
+lies between 0.13 codes below and 0.79 codes above the zero damping that AC
+finds at the chosen band, and the code is that trial less 3. Over these
+runs and the 20 seeds of the mismatch record below, trials 0.09 to 0.13
+codes below the zero read oscillating, and every trial from 0.19 codes below
+it read quiet except one at 0.53 (tt seed 17), so the decision lies between
+about 0.1 and 0.2 code below the zero (note: where the search decides). The
+gain is lowest at the fast corners (12.7 dB at ff_hot seed 1), where the
+margin was set (same note, section Margin).
 
 Mismatch record. `make mismatch` (the calibrated bench at tt for 20 fixed
 seeds, two runs at a time) on commit 81ca3f6 (2026-12-24) found a valid
@@ -112,8 +107,8 @@ for each seed.
 | tt seed 19 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.69 | yes | 14.1 dB | 215 MHz | 5.0 dB | 0.768 mV | 8.4 mW |
 | tt seed 20 | 9 | 16:1 8:0 12:0 14:0 15:0 | 13 | 15.37 | yes | 14.2 dB | 206 MHz | 5.2 dB | 0.132 mV | 8.3 mW |
 
-Figures that do not depend on validity, from the same `signoff run` on
-commit a467bb2 at the five corners:
+Figures that do not depend on validity, from the same CI run at the five
+corners:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -125,15 +120,15 @@ commit a467bb2 at the five corners:
 | Transconductor current at the kick against settled | at most 0.043 LSB (ss_cold) | 0.25 LSB (own row) |
 | DAC reference start-up after the supply ramp | 109 to 219 ns | 500 ns (own row) |
 | DAC reference loop after a 30 mV supply step | no ringing, settled in 13.4 to 16.2 ns | 10%, 20 ns (own rows) |
-| Detector trip, tank swing | 10.4 (ff_cold) to 15.9 mV (ss_hot) | 0.5 to 1.5 times the nominal (own row) |
+| Detector trip, tank swing | 10.8 (ff_cold) to 15.9 mV (ss_hot) | 6.25 to 18.75 mV (own row) |
+| Detector trip over 30 seeds at tt | 0.60 to 1.41 times the nominal 12.5 mV | 0.5 to 1.5 (own row) |
 | Detector with quiet tanks under a 20 mVpp 10 MHz supply tone | no trip at four phases, every corner | none (own row) |
 
-The detector's 30-seed row and its nominal were moved to 12.5 mV after this
-run (note: a gain stage ahead of the oscillation detector). The stretch row
-iip3 has no figure, because the two-tone bench reads an IM3 slope of 0.25
-dB/dB at tt, outside the linear region. Every crossing of process, passives,
-supply and temperature meets the dac, band and detector rows (note: range
-crossings).
+The stretch row iip3 has no figure, because the two-tone bench reads an
+IM3 slope of 0.25 dB/dB at tt, outside the linear region. Every crossing of
+process, passives, supply and temperature meets the dac, band and detector
+rows (note: range crossings). The planted faults secondary_reversed,
+no_back_off and input_short_dropped are each caught in the same run.
 
 The drawn cells pass their own configurations (DRC in the kit's KLayout
 deck, LVS by Magic and netgen, the kit rules LU.b and wide-metal spacing by
@@ -147,16 +142,15 @@ the project's script, and each cell's planted layout fault):
 ![input pair](doc/layout_qtank_input_pair.png)
 ![transconductor pair](doc/layout_qtank_gm_pair.png)
 
-CPU time of the benches at tt on commit bb60be3 (one thread each, shared
-machine): calibrated 165 s for the transient and 60 s for its AC and noise
-runs (165 to 204 s and 54 to 71 s over the five corners), band 48 s, dac
-56 s, tank 5 s, detector about 20 s a run (35 runs with its 30 seeds).
-The whole CI run (`.ci/run` in a clean clone with an empty HOME, commit
-11fb6cc, started 2026-12-24 10:32 UTC) took 41 min 0 s of wall time on
-8 cores and 13 766 s of user CPU, and ended with SIGNOFF OPEN for qtank and
-SIGNOFF PASS for both drawn cells. The per-bench CPU seconds at the other
-corners, the mismatch samples and the detector's 30 seeds were not taken
-from that run.
+CPU time of the benches in the same CI run (one thread each): calibrated
+157 to 202 s for the transient and 56 to 81 s for its AC and noise runs
+over the corners and seeds, supply_tone 620 to 718 s for its transient and
+53 to 80 s of AC, band_edges 254 to 343 s and 77 to 90 s, band 44 to 58 s,
+dac 46 to 72 s. The detector testbench prints no CPU time, and its 31 runs
+at tt were not timed in this run. The whole CI run took 40 min 31 s of wall time on 8 cores
+and 14 284 s of user CPU, and ended with SIGNOFF OPEN for qtank (open: the
+model and the logic flow rows on the pending list) and SIGNOFF PASS for
+both drawn cells.
 
 Ports
 -----
