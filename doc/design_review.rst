@@ -314,7 +314,9 @@ to 16 and the tanks' loading by the gain stages were worked and held.
        the supply as the tone does.
      - The calibrated bench, which holds the package, the decap and the
        ripple, at five corners and three seeds each in CI and 20 seeds at
-       tt (make mismatch). Not in the detector testbench.
+       tt (make mismatch). Not in the detector testbench. Every one of
+       those 40 runs found a valid code (CI run of commit 5b3b08c, make
+       mismatch on commit 81ca3f6).
    * - V3
      - With a margin of 3 codes and the decision point at or just below the
        zero, the common mode keeps 2.0 to 3.0 codes of damping at the final
@@ -338,7 +340,8 @@ to 16 and the tanks' loading by the gain stages were worked and held.
      - No change beyond V1, which lowered the trip at tt from 14.1 to
        12.6 mV.
      - cal_valid at three seeds at each corner in CI, and make mismatch at
-       tt.
+       tt. In the CI run of commit 5b3b08c the ss_hot runs decided within
+       0.13 code below and 0.71 code above the zero, all valid.
    * - V5
      - The gain stages are short of headroom at the hot corners (cascode
        V_DS 0.205 V at ff_hot, amplifier V_DS 0.21 V at ss_hot), which
