@@ -26,8 +26,10 @@ BURST_EMF_V = 5e-3
 
 # Nodes compared between the AC and the transient netlists before start. The
 # same circuit gives them within 0.25 mV at tt and ss_cold, while another
-# mismatch draw moves nbias by about 1 mV and dacref by about 3 mV. The input
-# gates are left out, because they are still settling when start rises.
+# mismatch draw moves nbias by about 1 mV, dacref by about 3 mV and the
+# detector's gain-stage bias by about 1 mV. The input gates are left out,
+# because they are still settling when start rises, and so is thr, which the
+# logic's ripple on the replica gates shifts by up to 0.5 mV in the transient.
 RESET_NODES = ["xdet.gain_bias", "dacref", "nbias"]
 RESET_AGREEMENT_V = 0.5e-3
 
