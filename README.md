@@ -146,8 +146,12 @@ CPU time of the benches in the same CI run (one thread each): calibrated
 157 to 202 s for the transient and 56 to 81 s for its AC and noise runs
 over the corners and seeds, supply_tone 620 to 718 s for its transient and
 53 to 80 s of AC, band_edges 254 to 343 s and 77 to 90 s, band 44 to 58 s,
-dac 46 to 72 s. The detector testbench prints no CPU time, and its 31 runs
-at tt were not timed in this run. The whole CI run took 40 min 31 s of wall time on 8 cores
+dac 46 to 72 s, tank 5.4 s of AC at tt. The benches that print no CPU
+time were timed at tt alone with `/usr/bin/time signoff sim
+signoff/qtank.toml BENCH --corner tt --samples 0 -j 1` on commit 4e4638b
+(user time): detector 67 s for one run (the 30-seed row runs it 31 times),
+dac_recovery 29 s, dac_reference_step 5 s. The two-tone bench, which stops
+on its IM3 slope and prints no figure, was not timed. The whole CI run took 40 min 31 s of wall time on 8 cores
 and 14 284 s of user CPU, and ended with SIGNOFF OPEN for qtank (open: the
 model and the logic flow rows on the pending list) and SIGNOFF PASS for
 both drawn cells.
