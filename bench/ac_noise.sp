@@ -1,4 +1,6 @@
 qtank analog top, AC sweeps and noise at fixed band and gain codes
+* rows tank_re_zin_falls, dac_threshold_code, band_step, and after calibration gain_typ, gain,
+* bandwidth, noise_figure, gm_headroom, gain_2g3, gain_2g5 and model_agreement
 
 .include header.spice
 .include cells.spice

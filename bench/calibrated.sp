@@ -1,4 +1,6 @@
 qtank with its calibration logic, from power-up through calibration, idle, burst and ring-down
+* rows gain_typ, gain, ringdown, ringdown_mismatch, cal_cycles_typ, cal_valid_typ, cal_cycles,
+* cal_valid, power, supply_sidebands, gain_2g3, gain_2g5, iip3 and model_agreement
 
 .include header.spice
 .include cells.spice

@@ -1,4 +1,5 @@
 qtank transconductor current at the kick after a supply ramp and after each quench release
+* rows dac_recovery and dac_reference_startup
 
 .param ramp=100n start=700n band=8
 

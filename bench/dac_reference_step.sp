@@ -1,4 +1,5 @@
 qtank dac reference loop response to a supply step
+* rows dac_reference_ring and dac_reference_settle
 
 .param step=30m
 

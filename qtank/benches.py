@@ -343,6 +343,14 @@ def publish(valid, judged):
             figure(name, value)
 
 
+def reset_gain_db(corner, band, sweep):
+    """Gain at 2.4 GHz before calibration: the chosen band at the reset
+    code 0 with the transconductors on and the input short open."""
+    sweep.run(corner, f"reset_band{band}", tank.plan(band, band, 0, 0, gain=1, sweep=(2.39e9, 2.41e9, 3)))
+    freq, h = tank.gain_response(corner.folder, band, 0)
+    return measure.gain_at(freq, h, TARGET_HZ)
+
+
 def extracted_cells(corner, cells=DRAWN_CELLS):
     """How many of the drawn cells the netlist holds in another form than
     their schematics, that is, extracted."""
@@ -373,6 +381,7 @@ def calibrated(corner):
     figure("band", band)
     zero_figures(damping, "common_zero_code")
     figure("extracted_cells", extracted_cells(corner))
+    figure("gain_reset_db", reset_gain_db(corner, band, sweep))
     publish(run.valid, [
         ("power_mw", lambda: measure.power_mw(t, table["i(vamm)"], table["v(vdd)"], schedule.done_by,
                                               schedule.idle_end)),
