@@ -5,7 +5,7 @@ link_design qtank_cal
 read_sdc $::env(TIMING_SDC)
 set_propagated_clock [all_clocks]
 
-# the SDC sets the same derates; they are set again so that the figures never depend on it
+# The SDC sets the same derates. They are set again here so that the figures never depend on it.
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
