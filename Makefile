@@ -8,11 +8,12 @@ all: build
 include mk/rtl.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/model.mk
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: rtl layout extract
+build: rtl layout extract model
 
 calibrated: setup build
 	signoff sim $(CONFIG) calibrated --corner tt

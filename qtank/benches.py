@@ -477,8 +477,13 @@ def two_tone(corner):
     figure("ac_cpu_s", sweep.cpu)
 
 
+def model(corner):
+    from . import model as stage_model
+    stage_model.bench(corner)
+
+
 BENCHES = {"tank": tank_zin, "dac": dac, "calibrated": calibrated, "band": band,
-           "supply_tone": supply_tone, "band_edges": band_edges, "two_tone": two_tone}
+           "supply_tone": supply_tone, "band_edges": band_edges, "two_tone": two_tone, "model": model}
 
 
 def main(argv=None):
