@@ -162,6 +162,25 @@ def fit_extra(codes, capacitances, code_ref=CODE_REF):
     return {"c_extra": float(reference), "c_extra_slope": float(slope), "c_extra_curve": float(curve)}
 
 
+def tank_parts(parameters, code, band, supply):
+    """Capacitance and shunt conductance of each tank in the model."""
+    dv = supply - parameters["vdd_nominal"]
+    offset = float(effective_code(code, dv, parameters["code_vdd"])) - parameters["code_ref"]
+    capacitance = (bank_capacitance(parameters, band, dv) + parameters["c_extra"]
+                   + parameters["c_extra_slope"] * offset + parameters["c_extra_curve"] * offset ** 2)
+    shunt = parameters["g_ref"] - parameters["g_slope"] * offset + parameters["g_curve"] * offset ** 2
+    return capacitance, shunt
+
+
+def net_conductance(parameters, code, band, supply, celsius):
+    """Net conductance of the model's tank at its resonance; zero or below
+    means that the differential mode is undamped."""
+    capacitance, shunt = tank_parts(parameters, code, band, supply)
+    resistance = coil_resistance(celsius)
+    omega_squared = (L_COIL / capacitance - resistance ** 2) / L_COIL ** 2
+    return shunt + resistance / (resistance ** 2 + omega_squared * L_COIL ** 2)
+
+
 def model_gain(frequency, parameters, code, band, supply, celsius):
     """Closed form of the model's differential gain from the source EMF."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
@@ -169,10 +188,7 @@ def model_gain(frequency, parameters, code, band, supply, celsius):
     pin = 1 / (1 + SOURCE_HALF_OHM * (parameters["g_pin"] + 1j * omega * parameters["c_pin"]))
     gate = pin * parameters["k_gate"] * (1 + parameters["k_gate_vdd"] * dv)
     gm = parameters["gm_in"] * (1 + parameters["gm_in_vdd"] * dv)
-    code_now = float(effective_code(code, dv, parameters["code_vdd"])) - parameters["code_ref"]
-    capacitance = (bank_capacitance(parameters, band, dv) + parameters["c_extra"]
-                   + parameters["c_extra_slope"] * code_now + parameters["c_extra_curve"] * code_now ** 2)
-    shunt = parameters["g_ref"] - parameters["g_slope"] * code_now + parameters["g_curve"] * code_now ** 2
+    capacitance, shunt = tank_parts(parameters, code, band, supply)
     resistance = coil_resistance(celsius)
     admittance = 1j * omega * capacitance + shunt + 1 / (resistance + 1j * omega * L_COIL)
     return -gate * gm / admittance
