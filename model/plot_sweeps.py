@@ -24,6 +24,7 @@ from qtank.schedule import TARGET_HZ  # noqa: E402
 BANDS = [0, 5, 10, 15]
 TRANSISTOR_CODES = [4, 8, 12, 16, 20]
 SUPPLY_POINTS = np.round(np.arange(1.08, 1.3201, 0.02), 3)
+GENERATED = {"Software": "model/plot_sweeps.py of elevated-q-tank", "Comment": "generated file: make model-sweeps"}
 
 
 def point(freq, h):
@@ -99,7 +100,7 @@ def main(argv):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
-    figure.savefig(figures / "model_gain_code.png")
+    figure.savefig(figures / "model_gain_code.png", metadata=GENERATED)
     plt.close(figure)
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
@@ -112,7 +113,7 @@ def main(argv):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(figures / "model_gain_supply.png")
+    figure.savefig(figures / "model_gain_supply.png", metadata=GENERATED)
     plt.close(figure)
     print(f"wrote {data / 'gain_code.csv'}, {data / 'gain_supply.csv'} and the plots in {figures}")
     return 0
