@@ -9,11 +9,12 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/records.mk
 include mk/flow.mk
+include mk/model.mk
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: rtl layout extract flow
+build: rtl layout extract flow model
 
 calibrated: setup build
 	signoff sim $(CONFIG) calibrated --corner tt
