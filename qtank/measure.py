@@ -253,11 +253,14 @@ def tone_powers(t, v, freqs, r_load, t_start=None, t_stop=None):
         return 10 * np.log10(amplitudes ** 2 / (2 * r_load) / 1e-3)
 
 
-def iip3_dbm(p_in_dbm, fund_dbm, im3_dbm, fund_slope_tolerance=0.1, im3_slope_tolerance=0.3):
+def iip3_dbm(p_in_dbm, fund_dbm, im3_dbm, fund_slope_tolerance=0.1, im3_slope_tolerance=0.3,
+             floor_dbm=None, floor_margin_db=20.0):
     """Input IP3 in dBm by the slope method, averaged over the input levels given (per tone).
 
     With more than one level, the levels must lie in the linear region: the
     fundamental must rise 1 dB/dB and IM3 3 dB/dB, within the tolerances.
+    With floor_dbm (the numerical floor at each level), IM3 must stand at
+    least floor_margin_db above it.
     """
     p_in = _real_array(np.atleast_1d(p_in_dbm), "p_in_dbm")
     fund = _real_array(np.atleast_1d(fund_dbm), "fund_dbm")
@@ -266,6 +269,13 @@ def iip3_dbm(p_in_dbm, fund_dbm, im3_dbm, fund_slope_tolerance=0.1, im3_slope_to
     _same_length(p_in, im3, "p_in_dbm", "im3_dbm")
     if np.any(im3 >= fund):
         raise ValueError("IM3 is not below the fundamental")
+    if floor_dbm is not None:
+        floor = _real_array(np.atleast_1d(floor_dbm), "floor_dbm")
+        _same_length(p_in, floor, "p_in_dbm", "floor_dbm")
+        margin = im3 - floor
+        if np.any(margin < floor_margin_db):
+            raise ValueError(f"IM3 stands {np.round(margin, 1)} dB above the numerical floor, "
+                             f"less than {floor_margin_db:g} dB")
 
     if p_in.size > 1:
         _axis(p_in, "p_in_dbm")
@@ -278,6 +288,14 @@ def iip3_dbm(p_in_dbm, fund_dbm, im3_dbm, fund_slope_tolerance=0.1, im3_slope_to
             raise ValueError(f"IM3 slopes {np.round(im3_slope, 2)} dB/dB: not in the linear region")
 
     return float(np.mean(p_in + (fund - im3) / 2))
+
+
+def slopes(p_in_dbm, out_dbm):
+    """Rise of an output in dB for each dB of input between successive levels."""
+    p_in = _axis(np.atleast_1d(p_in_dbm), "p_in_dbm")
+    out = _real_array(np.atleast_1d(out_dbm), "out_dbm")
+    _same_length(p_in, out, "p_in_dbm", "out_dbm")
+    return np.diff(out) / np.diff(p_in)
 
 
 def noise_figure_db(onoise_density, gain, r_source, temp_k=290):

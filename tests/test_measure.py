@@ -379,6 +379,26 @@ def test_iip3_outside_linear_region():
         measure.iip3_dbm(p_in, p_in + 12, [-70.0, -55.0, -40.0])
 
 
+def test_iip3_needs_im3_above_the_floor():
+    p_in = np.array([-40.0, -35.0])
+    fund = p_in + 12
+    im3 = 3 * p_in + 42
+    assert measure.iip3_dbm(p_in, fund, im3, floor_dbm=[-110.0, -110.0]) == pytest.approx(-15.0, abs=1e-9)
+    with pytest.raises(ValueError, match="floor"):
+        measure.iip3_dbm(p_in, fund, im3, floor_dbm=[-90.0, -110.0])
+    with pytest.raises(ValueError, match="points"):
+        measure.iip3_dbm(p_in, fund, im3, floor_dbm=[-110.0])
+
+
+def test_slopes():
+    assert measure.slopes([-40.0, -35.0, -25.0], [-78.0, -63.0, -38.0]) == pytest.approx([3.0, 2.5])
+    assert measure.slopes([-35.0, -30.0], [-20.0, -25.0]) == pytest.approx([-1.0])
+    with pytest.raises(ValueError, match="increasing"):
+        measure.slopes([-30.0, -35.0], [-20.0, -25.0])
+    with pytest.raises(ValueError, match="points"):
+        measure.slopes([-35.0, -30.0], [-20.0])
+
+
 def test_iip3_bad_input():
     with pytest.raises(ValueError, match="points"):
         measure.iip3_dbm([-40.0, -35.0], [-28.0], [-78.0, -63.0])
