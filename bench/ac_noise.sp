@@ -19,6 +19,12 @@ qtank analog top, AC sweeps and noise at fixed band and gain codes
 .param points = 501
 .param noise_hz = 2.4g
 
+* temperature runs: probe runs over the codes and a gain run at the first code, at each temperature
+.param temp_runs = 0
+.param temp_first = 27
+.param temp_last = 27
+.param temp_step = 5
+
 * set by the control block for each run
 .param band = 0
 .param code = 0
@@ -101,6 +107,10 @@ xdut inp inn outp outn vdd 0 irefpin band0 band1 band2 band3
 .csparam start_hz = {start_hz}
 .csparam stop_hz = {stop_hz}
 .csparam points = {points}
+.csparam temp_runs = {temp_runs}
+.csparam temp_first = {temp_first}
+.csparam temp_last = {temp_last}
+.csparam temp_step = {temp_step}
 .csparam noise_low_hz = {0.99 * noise_hz}
 .csparam noise_high_hz = {1.01 * noise_hz}
 
@@ -194,6 +204,49 @@ if final_run > 0
   setplot previous
   wrdata noise_{$band_text}_{$code_text}.txt onoise_spectrum
 end
+* temperature runs at the first band
+if temp_runs > 0
+  set band_text = $&band_first
+  alterparam band = $&band_first
+  alterparam quench = 0
+  let sweep_temp = temp_first
+  while sweep_temp <= temp_last
+    set temp_text = $&sweep_temp
+    let sweep_code = code_first
+    while sweep_code <= code_last
+      set code_text = $&sweep_code
+      alterparam code = $&sweep_code
+      alterparam gain = 0
+      alterparam done = 0
+      alterparam common = 1
+      alterparam differential = 0
+      * reset restores the header's temperature, so the option follows it
+      reset
+      option temp=$&sweep_temp
+      ac lin $&points $&start_hz $&stop_hz
+      wrdata drift_cm_{$temp_text}_{$band_text}_{$code_text}.txt v(outp) v(outn) v(inp) v(inn)
+      alterparam common = 0
+      alterparam differential = 1
+      reset
+      option temp=$&sweep_temp
+      ac lin $&points $&start_hz $&stop_hz
+      wrdata drift_dm_{$temp_text}_{$band_text}_{$code_text}.txt v(outp) v(outn) v(inp) v(inn)
+      let sweep_code = sweep_code + code_step
+    end
+    set code_text = $&code_first
+    alterparam code = $&code_first
+    alterparam gain = 1
+    alterparam done = 1
+    alterparam common = 0
+    alterparam differential = 0
+    reset
+    option temp=$&sweep_temp
+    ac lin $&points $&start_hz $&stop_hz
+    wrdata drift_gain_{$temp_text}_{$band_text}_{$code_text}.txt v(outp) v(outn) v(inp) v(inn)
+    let sweep_temp = sweep_temp + temp_step
+  end
+end
+
 rusage time
 .endc
 
