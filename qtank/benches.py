@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import drift as drift_record
 from . import measure, ngspice, tank
 from .schedule import CODE_BITS, MARGIN, SOURCE_OHM, TARGET_HZ, Schedule
 from .spice_io import read_wrdata
@@ -22,6 +23,11 @@ IDLE_STEP_FRACTION = 1 / 6
 # and the default abstol and vntol
 SPECTRAL_STEP = {"max_step": 20e-12, "tolerance": 1e-4, "current_tolerance": 1e-12, "voltage_tolerance": 1e-6}
 CARRIER_DBM = -30.0
+
+# two-tone levels, available power of each tone; empty bins between the
+# third-order products read the transient's numerical floor
+TWO_TONE_LEVELS_DBM = [-40.0, -35.0]
+TWO_TONE_EMPTY_HZ = [2.3875e9, 2.3925e9, 2.4075e9, 2.4125e9]
 BURST_EMF_V = 5e-3
 
 # Nodes compared between the AC and the transient netlists before start. The
@@ -450,7 +456,7 @@ def two_tone(corner):
     chosen, damping = band_choice(corner, sweep, prediction)
     window = 400e-9
     settle = 100e-9
-    levels = [-50.0, -45.0]
+    levels = TWO_TONE_LEVELS_DBM
     tones = [2.395e9, 2.405e9]
     products = [2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]
     schedule = Schedule(tail=len(levels) * (settle + window))
@@ -462,23 +468,94 @@ def two_tone(corner):
         pair_off=schedule.stop, **SPECTRAL_STEP)
     output = run.table["v(outp)"] - run.table["v(outn)"]
 
+    fundamental, intermod, floor = [], [], []
+    for index, level in enumerate(levels):
+        begin = start + index * (settle + window) + settle
+        powers = measure.tone_powers(run.t, output, tones + products + TWO_TONE_EMPTY_HZ, 5e3,
+                                     begin, begin + window)
+        fundamental.append(float(np.mean(powers[:2])))
+        intermod.append(float(np.max(powers[2:4])))
+        floor.append(float(np.max(powers[4:])))
+        print(f"note: at {level:g} dBm a tone, fundamental {fundamental[-1]:.2f} dBm, IM3 {intermod[-1]:.2f} dBm, "
+              f"floor {floor[-1]:.2f} dBm into 5 kohm")
+
     def iip3():
-        fundamental, intermod = [], []
-        for index in range(len(levels)):
-            begin = start + index * (settle + window) + settle
-            powers = measure.tone_powers(run.t, output, tones + products, 5e3, begin, begin + window)
-            fundamental.append(float(np.mean(powers[:2])))
-            intermod.append(float(np.max(powers[2:])))
-        return measure.iip3_dbm(levels, fundamental, intermod)
+        try:
+            return measure.iip3_dbm(levels, fundamental, intermod, floor_dbm=floor)
+        except ValueError as error:
+            print(f"note: no iip3, {error}")
+            return None
 
     figure("valid", run.valid)
-    publish(run.valid, [("iip3_dbm", iip3)])
+    publish(run.valid, [
+        ("fundamental_slope", lambda: float(measure.slopes(levels, fundamental)[0])),
+        ("im3_slope", lambda: float(measure.slopes(levels, intermod)[0])),
+        ("im3_above_floor_db", lambda: min(im3 - noise for im3, noise in zip(intermod, floor))),
+        ("iip3_dbm", iip3),
+    ])
     figure("transient_cpu_s", run.transient_cpu)
+    figure("ac_cpu_s", sweep.cpu)
+
+def drift(corner):
+    """Temperature change after calibration at which either mode loses its
+    damping, with the band and the code that the AC sweeps predict for
+    calibration held fixed."""
+    sweep = tank.Sweep()
+    prediction = predict(corner, sweep)
+    chosen, damping = band_choice(corner, sweep, prediction)
+    code = tank.operating_code(damping)
+    temperatures = drift_record.temperatures(corner.temp)
+    codes = list(range(code, min(code + drift_record.CODES_ABOVE, tank.CODES[-1]) + 1))
+    plan = tank.plan(chosen, chosen, codes[0], codes[-1])
+    plan.update(probe_runs=0, temp_runs=1, temp_first=temperatures[0], temp_last=temperatures[-1],
+                temp_step=drift_record.STEP_K)
+    sweep.run(corner, f"drift_band{chosen}_code{code}", plan)
+
+    common, differential, gains = [], [], []
+    for temperature in temperatures:
+        rows = {}
+        for mode in ("cm", "dm"):
+            rows[mode] = []
+            for step in codes:
+                table = read_wrdata(corner.folder / f"drift_{mode}_{temperature}_{chosen}_{step}.txt",
+                                    tank.VECTORS, complex_values=True)
+                rows[mode].append(tank.net_conductance(table["frequency"], table))
+        table = read_wrdata(corner.folder / f"drift_gain_{temperature}_{chosen}_{code}.txt",
+                            tank.VECTORS, complex_values=True)
+        h = table["v(outp)"] - table["v(outn)"]
+        gains.append(measure.gain_at(table["frequency"], h, TARGET_HZ))
+        common.append(rows["cm"][0])
+        differential.append(rows["dm"][0])
+        print(f"note: drift {temperature} C, zero damping at code "
+              f"{drift_record.code_text(codes, rows['cm'])} (common) and "
+              f"{drift_record.code_text(codes, rows['dm'])} (differential), "
+              f"at code {code} {rows['cm'][0] * 1e3:.3f} and {rows['dm'][0] * 1e3:.3f} mS, "
+              f"gain {gains[-1]:.2f} dB")
+
+    found = drift_record.drift_limits(temperatures, {"common": common, "differential": differential},
+                                      corner.temp)
+    figure("band", chosen)
+    figure("code", code)
+    zero_figures(damping, "common_zero_code")
+    for name, change, mode, extent in (("drift_up", found.rise, found.rise_mode, temperatures[-1] - corner.temp),
+                                       ("drift_down", found.fall, found.fall_mode, corner.temp - temperatures[0])):
+        if change is None:
+            print(f"note: {name}: both modes stay damped over {extent:g} K")
+            figure(f"{name}_beyond_k", extent)
+        else:
+            print(f"note: {name}: the {mode} mode loses its damping")
+            figure(f"{name}_k", change)
+    inside = [index for index, temperature in enumerate(temperatures)
+              if drift_record.LOW_C <= temperature <= drift_record.HIGH_C]
+    lowest = min(inside, key=lambda index: gains[index])
+    print(f"note: lowest gain over {drift_record.LOW_C} to {drift_record.HIGH_C} C at {temperatures[lowest]} C")
+    figure("gain_min_db", gains[lowest])
     figure("ac_cpu_s", sweep.cpu)
 
 
 BENCHES = {"tank": tank_zin, "dac": dac, "calibrated": calibrated, "band": band,
-           "supply_tone": supply_tone, "band_edges": band_edges, "two_tone": two_tone}
+           "supply_tone": supply_tone, "band_edges": band_edges, "two_tone": two_tone,
+           "drift": drift}
 
 
 def main(argv=None):
