@@ -65,3 +65,39 @@ def test_zero_code_over_a_window():
     assert drift.crossing_code(codes, [-1e-4, -2e-4, -3e-4, -4e-4]) == -math.inf
     assert drift.crossing_code(codes, [4e-4, 3e-4, 2e-4, 1e-4]) == math.inf
     assert drift.code_text(codes, [4e-4, 3e-4, 2e-4, 1e-4]) == "above 16"
+
+
+def test_temperature_set_in_the_control_loop_reaches_every_device(tmp_path):
+    """The drift runs set the temperature with option temp after each reset.
+    The coil's tc1 resistor, the kit's rppd and an sg13_lv_nmos must then
+    carry the same currents as in runs with .temp in the header."""
+    import os
+    import subprocess
+    from pathlib import Path
+
+    from qtank import ngspice
+
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    deck = (Path(__file__).parent / "cases" / "temperature_option.sp").read_text()
+    ngspice.write_spiceinit(tmp_path)
+
+    def header(temperature):
+        return (f".lib {models / 'cornerMOSlv.lib'} mos_tt\n.lib {models / 'cornerRES.lib'} res_typ\n"
+                f".temp {temperature}\n")
+
+    def run(text, temperature):
+        (tmp_path / "header.spice").write_text(header(temperature))
+        (tmp_path / "deck.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                                timeout=120)
+        assert result.returncode == 0, result.stdout + result.stderr
+        return ngspice.tagged(result.stdout, "loop_a")
+
+    looped = run(deck, 27)
+    assert [row[0] for row in looped] == [-20, 27, 85]
+    for row in looped:
+        fixed = run(deck.replace("foreach t -20 27 85", f"foreach t {row[0]:g}").replace(
+            "  option temp=$t\n", ""), row[0])
+        assert fixed[0][1:] == pytest.approx(row[1:], rel=1e-6)
+    coil = {row[0]: row[1] for row in looped}
+    assert 1 / coil[85] / (1 / coil[27]) == pytest.approx(1 + 3e-3 * 58, rel=1e-3)
