@@ -1,0 +1,125 @@
+from pathlib import Path
+
+import pytest
+
+from qtank import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+@pytest.fixture
+def summaries():
+    config = datasheet.load_config(CASES / "config.toml")
+    run = datasheet.load_run("R1", CASES / "run", "config.toml")
+    pending = datasheet.read_pending(CASES / "pending")
+    return {item.row.name: item for item in datasheet.row_summaries(config, [run], pending)}
+
+
+def test_least_typical_greatest_over_corners_and_samples(summaries):
+    gain = summaries["gain"]
+    assert (gain.least, gain.typical, gain.greatest) == (12.7, 14.4, 15.1)
+    assert gain.status == "met"
+    assert gain.runs == ["R1"]
+
+
+def test_one_value_outside_the_limit_is_unmet_whichever_comes_first(summaries):
+    bandwidth = summaries["bandwidth"]
+    assert (bandwidth.least, bandwidth.typical, bandwidth.greatest) == (205.0, 205.0, 310.0)
+    assert bandwidth.status == "unmet, pending"
+
+
+def test_unmet_in_the_other_order(tmp_path):
+    folder = tmp_path / "run" / "spec"
+    folder.mkdir(parents=True)
+    lines = (CASES / "run" / "spec" / "values.csv").read_text().splitlines()
+    (folder / "values.csv").write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    config = datasheet.load_config(CASES / "config.toml")
+    run = datasheet.load_run("R1", tmp_path / "run", "config.toml")
+    found = {item.row.name: item for item in datasheet.row_summaries(config, [run], {})}
+    assert found["bandwidth"].status == "unmet"
+    assert found["gain"].least == 12.7 and found["gain"].greatest == 15.1
+
+
+def test_status_of_rows_without_values(summaries):
+    assert summaries["agreement"].status == "pending"
+    assert summaries["iip3"].status == "stretch, not run"
+    assert summaries["agreement"].least is None
+
+
+def test_views(summaries):
+    assert summaries["gain"].view == datasheet.EXTRACTED
+    assert summaries["trip"].view == datasheet.SCHEMATIC
+    assert summaries["agreement"].view == datasheet.MODEL
+    assert summaries["failures"].view == datasheet.LOGIC
+
+
+def test_a_drawn_cell_without_an_extraction_leaves_the_schematic_view():
+    config = datasheet.load_config(CASES / "config.toml")
+    row = next(row for row in config.rows if row.name == "gain")
+    config.drawn = set()
+    assert datasheet.view_of(config, row) == datasheet.SCHEMATIC
+
+
+def test_limit_text():
+    row = datasheet.Row("small", "bandwidth", "calibrated.bw_mhz", "", "MHz", 60, 300)
+    assert row.limit_text() == "60 to 300 MHz"
+    assert datasheet.Row("small", "gain", "calibrated.gain_db", "", "dB", 12).limit_text() == "at least 12 dB"
+    assert datasheet.Row("small", "nf", "calibrated.nf_db", "", "dB", None, 9).limit_text() == "at most 9 dB"
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="does not exist"):
+        datasheet.read_values(tmp_path / "values.csv")
+    with pytest.raises(datasheet.DatasheetError, match="does not exist"):
+        datasheet.load_run("R1", tmp_path, "config.toml")
+
+
+@pytest.mark.parametrize("name, message", [("garbled_values.csv", "not a number"),
+                                           ("old_header_values.csv", "header"),
+                                           ("short_values.csv", "4 fields")])
+def test_garbled_values_fail(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(CASES / name)
+
+
+def test_a_row_given_twice_fails():
+    config = datasheet.load_config(CASES / "config.toml")
+    first = datasheet.load_run("R1", CASES / "run", "config.toml")
+    second = datasheet.load_run("R2", CASES / "run", "config.toml")
+    with pytest.raises(datasheet.DatasheetError, match="runs R1 and R2"):
+        datasheet.row_summaries(config, [first, second], {})
+
+
+def test_figures_from_a_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("note: band 9 peaks at 2401.0 MHz\nband = 9\ngain_db = 14.37\n")
+    assert datasheet.read_figures(log) == {"band": 9.0, "gain_db": 14.37}
+    log.write_text("gain_db = 14.3.7\n")
+    with pytest.raises(datasheet.DatasheetError, match="unparsed"):
+        datasheet.read_figures(log)
+    with pytest.raises(datasheet.DatasheetError, match="does not exist"):
+        datasheet.read_figures(tmp_path / "none.log")
+
+
+def test_corner_table_marks_a_figure_that_was_not_printed(tmp_path):
+    folder = tmp_path / "spec" / "calibrated" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("band = 9\ncode = 13\ngain_db = 14.4\nbw_mhz = 205\nnf_db = 5.1\n")
+    run = datasheet.Run("R1", tmp_path, "", "", "")
+    lines, missing = datasheet.corner_table(datasheet.bench_folders([run], "calibrated"))
+    assert lines[2] == "| tt | 9 | 13 | not measured | 14.4 dB | 205 MHz | 5.1 dB | R1 |"
+    assert missing == ["gain_reset_db"]
+
+
+def test_a_row_whose_bench_is_not_listed():
+    config = datasheet.load_config(CASES / "config.toml")
+    row = datasheet.Row("small", "slack", "logic_flow.setup_slack_ns", "", "ns", 0)
+    assert datasheet.view_of(config, row) == datasheet.UNLISTED
+
+
+def test_values_at_corners_that_a_row_leaves_out_are_ignored():
+    row = datasheet.Row("small", "gain_typ", "calibrated.gain_db", "", "dB", 12, corners=["tt"])
+    values = [datasheet.Value("gain_typ", "tt", 14.4, "dB", "", "R1"),
+              datasheet.Value("gain_typ", "ff_hot", 11.0, "dB", "", "R2")]
+    item = datasheet.summarize(row, values, None, datasheet.EXTRACTED)
+    assert (item.least, item.greatest, item.status, item.runs) == (14.4, 14.4, "met", ["R1"])
