@@ -22,6 +22,7 @@ calibrated: setup build
 # twenty fixed seeds of the calibrated bench at typical, two runs at a time; not part of CI
 mismatch: setup build
 	signoff sim $(CONFIG) calibrated --corner tt --samples 20 -j 2 --out build/mismatch
+	git describe --always --dirty --abbrev=7 > build/mismatch/commit
 
 test: setup build
 	$(PYTHON) -m pytest -q tests

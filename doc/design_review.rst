@@ -87,8 +87,11 @@ the results table of the README.
        1.5 dB.
      - medium
      - The net damping per code comes from an AC run of the assembled tank.
-     - model_agreement at tt. The model is not built yet (listed in
-       signoff/pending).
+     - model_agreement at tt, met: 0.0015 dB between the model's peak
+       gain (14.375 dB) and the transistors' (14.373 dB) at band 9, code 13
+       (``signoff sim signoff/qtank.toml model --corner tt`` on commit
+       1f1bbf1; note: the Verilog-A model of the stage). The damping is
+       read at 7 codes of the assembled tank at 1.08, 1.2 and 1.32 V.
 
 Second review
 -------------
@@ -266,6 +269,20 @@ README.
        cut's circuits 189 s against 608 s; with both cells extracted 1061 s
        unmerged against 502 s merged (first cut's step control). Runs in
        which the tanks ring after done still take 370 to 1200 s (README).
+   * - U5
+     - The model began at the gates, while the transistors' gain is
+       referred to the source EMF: the pins alone cost 0.98 dB of the
+       1.5 dB allowed.
+     - medium
+     - A block run of the transfer from the source EMF to the gates
+       against frequency and supply (source halves, pins, input bias with
+       the short open, the pair as load), and the model's gain referred to
+       the EMF. Errors at the other corners come from ``make
+       model-corners`` outside CI, and the datasheet's model view holds
+       gain against frequency, code, band and supply and model_agreement.
+     - The run of R9 prints -0.16 dB from the EMF to the pins and -0.92 dB
+       to the gates at 2.4 GHz, and the model meets model_agreement with
+       the input network in it. The other corners are in the datasheet.
 
 Fourth review
 -------------

@@ -400,6 +400,14 @@ def corner_table(folders):
 
 # plots
 
+GENERATED = {"Software": "qtank/datasheet.py of elevated-q-tank",
+             "Comment": "generated file: python3 -m qtank.datasheet (make datasheet)"}
+
+
+def save(figure, path):
+    figure.savefig(path, metadata=GENERATED)
+
+
 def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
@@ -440,7 +448,7 @@ def plot_gain(folders, path):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path)
+    save(figure, path)
     pyplot.close(figure)
 
 
@@ -488,7 +496,7 @@ def plot_calibration(folder, vdd, path):
     bottom.set_xlabel("time (us)")
     top.set_title(f"trials code:oscillates, final code {calibration.code}", fontsize=8, pad=14)
     figure.tight_layout()
-    figure.savefig(path)
+    save(figure, path)
     pyplot.close(figure)
 
 
@@ -512,7 +520,7 @@ def plot_ringdown(folder, path, limit_mv=1.0):
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
-    figure.savefig(path)
+    save(figure, path)
     pyplot.close(figure)
 
 
@@ -540,7 +548,7 @@ def plot_mismatch(folders, path):
     right.set_xlabel("gain at 2.4 GHz (dB)")
     figure.suptitle(f"{len(codes)} mismatch seeds at tt", fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
+    save(figure, path)
     pyplot.close(figure)
     return codes, gains
 
@@ -672,7 +680,7 @@ def drift_section(sources):
         return lines + ["The drift record (`make drift`) was not run.", ""]
     lines += [
         "The drift record holds the band and the gain code fixed at each corner and changes the",
-        "temperature of every device and of the coils alone, in AC. The code is the AC prediction of the",
+        "temperature of every device, the coils' resistance with it, in AC. The code is the AC prediction of the",
         "calibrated code (the lower zero-damping code less the margin, as the dac bench finds it), which",
         "calibration matches within one code by the validity rule. The rise and fall are the temperature",
         "changes at which the first mode, common or differential, reaches zero damping at that code, so",
@@ -681,7 +689,7 @@ def drift_section(sources):
         f"The drift bench simulates the {bench_view(sources.records, 'drift')} view.",
         "",
     ]
-    rows = []
+    rows, limits = [], []
     for where, (run, folder) in bench_folders(sources.drift, "drift").items():
         figures = read_figures(folder / "command.log")
         corner = sources.config.corners.get(where, {})
@@ -689,6 +697,7 @@ def drift_section(sources):
                  number(figures.get("code"))]
         for name in ("drift_up", "drift_down"):
             if f"{name}_k" in figures:
+                limits.append((where, figures[name + "_k"], "rise" if name == "drift_up" else "fall"))
                 cells.append(f"{figures[name + '_k']:.1f} K")
             elif f"{name}_beyond_k" in figures:
                 cells.append(f"more than {number(figures[name + '_beyond_k'])} K")
@@ -697,26 +706,118 @@ def drift_section(sources):
         cells.append(f"{figures['gain_min_db']:.2f} dB" if "gain_min_db" in figures else "not measured")
         rows.append(cells + [run.label])
     lines += table(["Corner", "Calibrated at", "Band", "Code", "Rise", "Fall", "Lowest gain", "Run"], rows)
-    return lines + [""]
+    lines.append("")
+    found = [(change, name, where) for where, change, name in limits if change is not None]
+    if found:
+        change, name, where = min(found)
+        lines += [f"The smallest change that undamps a mode is a {name} of {change:.1f} K ({where}): recalibrate",
+                  f"before the temperature has {'risen' if name == 'rise' else 'fallen'} {change:.0f} K from that of the "
+                  "last calibration.", ""]
+    return lines
+
+
+MODEL_FIGURES = [("band", "Band", ""), ("code", "Code", ""), ("model_peak_gain_db", "Model peak gain", "dB"),
+                 ("transistor_peak_gain_db", "Transistor peak gain", "dB"),
+                 ("peak_gain_error_db", "Peak gain error", "dB"), ("model_sweep_cpu_s", "Model sweep CPU", "s"),
+                 ("transistor_sweep_cpu_s", "Transistor sweep CPU", "s"), ("sweep_cpu_ratio", "CPU ratio", "")]
+
+
+def model_rows(folders):
+    rows = []
+    for where, (run, folder) in folders.items():
+        figures = read_figures(folder / "command.log")
+        cells = [where]
+        for name, _, unit in MODEL_FIGURES:
+            cells.append(number(figures[name], 4) if name in figures else "not measured")
+        rows.append(cells + [run.label])
+    return rows
+
+
+def plot_model_gain(folder, path):
+    """The model's gain against frequency at the calibrated band and code,
+    with the transistors' final AC run at the same band and code."""
+    import numpy as np
+
+    from .spice_io import read_wrdata
+    pyplot = _pyplot()
+    freq, h, band, code = final_gain(folder)
+    modelled = folder / "model_gain.txt"
+    if not modelled.is_file():
+        raise DatasheetError(f"{modelled} does not exist")
+    table = read_wrdata(modelled, ["v(outp)", "v(outn)"], complex_values=True)
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=100)
+    axes.plot(freq / 1e9, 20 * np.log10(np.abs(h)), label="transistors")
+    axes.plot(table["frequency"] / 1e9, 20 * np.log10(np.abs(table["v(outp)"] - table["v(outn)"])), "--",
+              label="model")
+    axes.axvline(2.4, color="grey", linewidth=0.8)
+    axes.set_xlim(2.0, 2.8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain from source EMF (dB)")
+    axes.set_title(f"{folder.name}, band {band}, code {code}", fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    save(figure, path)
+    pyplot.close(figure)
+
+
+STRETCH_FIGURES = {
+    "band_edges": [("gain_2g3_db", "Gain at 2.3 GHz", "dB"), ("gain_2g5_db", "Gain at 2.5 GHz", "dB")],
+    "two_tone": [("fundamental_slope", "Fundamental slope", "dB/dB"), ("im3_slope", "IM3 slope", "dB/dB"),
+                 ("im3_above_floor_db", "IM3 above the numerical floor", "dB"), ("iip3_dbm", "IIP3", "dBm")],
+}
+
+
+def stretch_section(sources):
+    """The stretch rows' benches at each corner that ran them, with the
+    figures that show how far each is from its limit."""
+    lines = ["## Stretch rows", "",
+             "The stretch rows gate nothing. The band edges bench calibrates at the band that centres the",
+             "gain on 2.4 GHz and reads the gain at 2.3 and 2.5 GHz (at least 12 dB each). The two-tone bench",
+             "calibrates, then applies tones at 2.395 and 2.405 GHz at two levels, and gives IIP3 only when",
+             "the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand above the",
+             "transient's numerical floor; otherwise it prints its slopes and no IIP3.", ""]
+    for bench, figures_wanted in STRETCH_FIGURES.items():
+        folders = bench_folders(sources.runs, bench)
+        if not folders:
+            lines += [f"The {bench} bench was not run.", ""]
+            continue
+        rows = []
+        for where, (run, folder) in folders.items():
+            figures = read_figures(folder / "command.log")
+            rows.append([where] + [number(figures[name], 3) + (f" {unit}" if unit else "") if name in figures
+                                   else "not measured" for name, _, unit in figures_wanted] + [run.label])
+        lines += table(["Corner"] + [label for _, label, _ in figures_wanted] + ["Run"], rows) + [""]
+    return lines
 
 
 def model_section(sources, views):
-    lines = ["## Model", ""]
+    lines = ["## Model", "",
+             "model/qtank.va gives the differential small-signal gain from the source EMF against frequency,",
+             "gain code, band code and supply. Its parameters come from block runs at the same corner, and",
+             "the model bench compares its peak gain with the transistors' at the code that calibration",
+             "finds (row model_agreement, at typical). The CPU columns are the analysis seconds of the same",
+             "1001-point sweep of gain against frequency on the model and on the transistors.", ""]
+    tt = bench_folders(sources.runs, MODEL_BENCH).get("tt")
+    if tt is not None:
+        link, _ = write_figure(sources, "model_gain_tt.png", plot_model_gain, tt[1])
+        if link:
+            lines += [f"Gain against frequency at tt, model and transistors (run {tt[0].label}):", "", link, ""]
+    folders = {} if sources.model is None else bench_folders([sources.model], MODEL_BENCH)
+    if tt is not None and "tt" not in folders:
+        folders = {"tt": tt, **folders}
+    if folders:
+        lines += table(["Corner"] + [label + (f" ({unit})" if unit else "") for _, label, unit in MODEL_FIGURES]
+                       + ["Run"], model_rows(folders))
+        lines += [""]
+    if sources.model is None:
+        lines += ["The model bench was not run at every corner (`make model-corners`).", ""]
     plots = [name for name in ("model_gain_code.png", "model_gain_supply.png")
              if (sources.figures / name).is_file()]
-    if sources.model is None:
-        lines.append("The model bench was not run at every corner (`make model-corners`).")
-    else:
-        rows = []
-        for where, (run, folder) in bench_folders([sources.model], MODEL_BENCH).items():
-            figures = read_figures(folder / "command.log")
-            error = figures.get("peak_gain_error_db")
-            rows.append((where, "not measured" if error is None else f"{error:.2f} dB"))
-        lines += ["Peak gain of the model against the transistors at the calibrated code:", ""]
-        lines += table(["Corner", "Peak gain error"], rows)
-        lines += ["", f"Run {sources.model.label}. The row model_agreement judges typical alone."]
-    lines.append("")
     if plots:
+        lines += ["Gain against code at several bands, model and transistors, and the model's gain against",
+                  "supply at the calibrated code and band, both at tt (`make model-sweeps`, model/plot_sweeps.py;",
+                  "the run is named in the note on the model):", ""]
         lines += [figure_link(sources, name) for name in plots]
     else:
         lines.append("The model's plots (`make model-sweeps`) were not made.")
@@ -809,7 +910,11 @@ def build(sources):
         picture = ROOT / "doc" / f"layout_{cell}.png"
         lines.append(f"![{cell}](layout_{cell}.png)" if picture.is_file() else f"The picture of {cell} is missing.")
     lines.append("")
+    routed = ROOT / "doc" / "figures" / "logic_routed.png"
+    lines += ["The calibration logic, routed by the kit's OpenROAD flow at 20 MHz (`make flow-png`):", "",
+              "![logic_routed](figures/logic_routed.png)" if routed.is_file() else "The picture of the routed logic is missing.", ""]
 
+    lines += stretch_section(sources)
     lines += model_section(sources, VIEWS)
 
     if sources.missing:

@@ -123,3 +123,15 @@ def test_values_at_corners_that_a_row_leaves_out_are_ignored():
               datasheet.Value("gain_typ", "ff_hot", 11.0, "dB", "", "R2")]
     item = datasheet.summarize(row, values, None, datasheet.EXTRACTED)
     assert (item.least, item.greatest, item.status, item.runs) == (14.4, 14.4, "met", ["R1"])
+
+
+def test_drift_table_and_the_smallest_change_that_undamps_a_mode(tmp_path):
+    """Written case: a fall of 45.62 K at tt and of 42.914 K at ss_hot, no rise."""
+    config = datasheet.load_config(CASES / "config.toml")
+    run = datasheet.load_run("R1", CASES / "drift", "config.toml")
+    sources = datasheet.Sources(config, [], [], {}, drift=[run], records=config, figures=tmp_path)
+    text = "\n".join(datasheet.drift_section(sources))
+    assert "| tt |" in text and "| more than 95 K | 45.6 K | 11.36 dB | R1 |" in text
+    assert "| ss_hot |" in text and "| more than 40 K | 42.9 K | 14.16 dB | R1 |" in text
+    assert "a fall of 42.9 K (ss_hot)" in text
+    assert "has fallen 43 K" in text

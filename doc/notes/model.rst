@@ -89,3 +89,7 @@ moves from code 15.54 to 22.72. The calibrated bench at tt on
 the patched copy of commit 1f1bbf1 chose band 7 and found trials 16:0, 24:1,
 20:1, 18:0, 19:1 against a differential zero at 22.54, which is not valid;
 the fault is listed to fail cal_valid_typ.
+The model bench at tt on the same patched copy fits a damping slope
+g_slope of 0.313 mS per code against 0.403 mS without the fault, and its
+calibration, at code 16 and band 7, is not valid either, so it prints no
+peak gain error.

@@ -16,6 +16,15 @@ the oscillation detector one clock after the tail closes, when a code just
 past the zero damping still rings above the detector's trip of about 13 mV
 of tank swing and a code below it has decayed.
 
+| Document or view | Where | What it holds |
+|---|---|---|
+| Datasheet | [doc/datasheet.md](doc/datasheet.md) | description, ports, operating conditions, every row by view (model, schematic, extracted core) with min, typ, max, limit, status and run, the calibration at each corner, plots, drift and stretch rows |
+| Transistor level | circuit/ | one SPICE subcircuit a block, simulated by the benches in bench/ |
+| Verilog-A model | model/qtank.va | gain against frequency, gain code, band and supply (note: the Verilog-A model of the stage) |
+| Calibration logic | rtl/qtank_cal.sv, flow/ | the RTL, its Icarus benches, and its run through the kit's OpenROAD flow (note: the calibration logic through the stock OpenROAD flow) |
+| Layout | layout/ | Magic scripts of the drawn input pair and transconductor pair |
+| Design review | doc/design_review.rst | each review finding, its fix and the run that covers it |
+
 ```
             vdd                 vdd                          vdd
              |                   |                            |
@@ -182,16 +191,24 @@ make calibrated   # the calibrated bench at typical: band choice, calibration, r
 make check        # what CI runs: pytest, the logic benches, then signoff run on each configuration
 ```
 
-Other targets: `make layout` and `make extract` (the drawn cells into
-build/layout and their merged extractions into build/extracted/merged),
-`make layout-png` (the pictures in doc/), `make crossings` (the dac, band and
-detector benches at the 16 crossings of process, passives, supply and
-temperature)
-and `make mismatch` (the calibrated bench at tt for 20 fixed seeds). None of
-these last three is part of CI.
+Other targets:
 
-Required tools: ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog,
-Magic and netgen for the drawn cells,
+| Target | What it does | In CI |
+|---|---|---|
+| `make layout`, `make extract` | the drawn cells into build/layout, and their merged extractions into build/extracted/merged | yes, through `make build` |
+| `make flow` | the calibration logic through the kit's OpenROAD flow at 20 MHz into build/flow | yes, through `make build` |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model/qtank.osdi | yes, through `make build` |
+| `make layout-png`, `make flow-png` | the pictures of the drawn cells and of the routed logic in doc/ | no |
+| `make model-corners` | the model bench at the five corners into build/model-corners | no |
+| `make model-sweeps` | gain against code and supply from the model at tt, with transistor points; plots in doc/figures | no |
+| `make mismatch` | the calibrated bench at tt for 20 fixed seeds into build/mismatch | no |
+| `make drift` | the temperature drift after calibration at the five corners into build/drift | no |
+| `make crossings` | the dac, band and detector benches at the 16 crossings of process, passives, supply and temperature | no |
+| `make datasheet RUN=FOLDER` | doc/datasheet.md and its plots from a signoff run folder (default build/signoff/qtank) and the records above | no |
+
+Required tools: ngspice 45 with XSPICE, d_cosim (ivlng) and OSDI, OpenVAF,
+Icarus Verilog, Magic, netgen and KLayout for the drawn cells, Yosys,
+OpenROAD, OpenSTA and OpenROAD-flow-scripts (FLOW_HOME) for the logic,
 Python 3.11 with the packages in requirements.txt, the IHP SG13G2 kit under
 PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure
@@ -203,10 +220,12 @@ Layout
 | Path | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; qtank_analog and qtank are the levels above |
-| bench/ | the benches as plain ngspice decks, and the configuration of the range crossings |
+| bench/ | the benches as plain ngspice decks, the configuration of the range crossings and that of the records (drift) |
+| model/ | the Verilog-A model and the script of its sweep plots |
+| flow/ | the OpenROAD flow's configuration, constraints, timing script and picture script |
 | layout/ | the Magic scripts of the drawn cells (qtank_input_pair, qtank_gm_pair) |
 | rtl/ | the calibration logic and its Icarus benches |
 | qtank/ | bench drivers and measurement code (Python) |
 | signoff/ | the configurations (qtank and one for each drawn cell), the locked limits and the pending list |
 | tests/ | pytest tests, cases and planted faults |
-| doc/ | the design review table and a note on each design failure |
+| doc/ | the datasheet and its figures, the design review table, and a note on each design failure (doc/notes) |
