@@ -25,8 +25,10 @@ SPECTRAL_STEP = {"max_step": 20e-12, "tolerance": 1e-4, "current_tolerance": 1e-
 CARRIER_DBM = -30.0
 
 # two-tone levels, available power of each tone; empty bins between the
-# third-order products read the transient's numerical floor
-TWO_TONE_LEVELS_DBM = [-40.0, -35.0]
+# third-order products read the transient's numerical floor. At -35 dBm the
+# fundamental already rises only 0.90 dB/dB and IM3 2.43 dB/dB (note: the
+# two-tone levels)
+TWO_TONE_LEVELS_DBM = [-45.0, -40.0]
 TWO_TONE_EMPTY_HZ = [2.3875e9, 2.3925e9, 2.4075e9, 2.4125e9]
 BURST_EMF_V = 5e-3
 
