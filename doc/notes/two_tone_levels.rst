@@ -13,8 +13,10 @@ Attempts, each at tt:
 1. -50 and -45 dBm a tone (first cut): IM3 rose 0.72 dB/dB. The products
    stood near the numerical floor of the transient's step control of the
    time.
-2. Commit a467bb2, the spectral windows on the first cut's step control:
-   IM3 rose 0.25 dB/dB, still in the floor, and the bench gave no figure.
+2. -50 and -45 dBm again on commit a467bb2, the spectral windows on the
+   first cut's step control (20 ps, reltol 1e-4): IM3 rose 0.25 dB/dB and
+   the bench gave no figure. It did not yet read the floor, so the products
+   were taken to be in it.
 3. -40 and -35 dBm a tone (``signoff sim signoff/qtank.toml two_tone
    --corner tt`` on commit e4e6d33): IM3 stands 64 to 69 dB above the floor,
    but the fundamental rises 0.90 dB/dB and IM3 2.43 dB/dB, so -35 dBm is
