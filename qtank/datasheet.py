@@ -222,7 +222,11 @@ def read_pending(path):
 
 
 def pending_reason(pending, config, row):
+    """The pending row of a spec row: NAME:spec:ROW, or stretch_ROW, the project's own key for a
+    stretch row, which gates nothing and so may not stand under a signoff key."""
     for key, reason in pending.items():
+        if key == f"stretch_{row}":
+            return reason
         parts = key.split(":")
         if len(parts) >= 3 and parts[1] == "spec" and fnmatch.fnmatch(config, parts[0]) \
                 and fnmatch.fnmatch(row, parts[2]):
@@ -275,7 +279,18 @@ def run_command(folder, config_path):
     text = f"signoff sim {config_path} {' '.join(benches)} --corner {','.join(corners)}"
     if samples:
         text += f" --samples {samples[-1]}"
-    return text + f" --out {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}"
+    return text + f" --out {out_text(folder)}"
+
+
+def out_text(folder):
+    """A run folder as the command gave it: from build/ on where it lies in a
+    checkout's build folder (this one or another of the same commit)."""
+    if folder.is_relative_to(ROOT):
+        return str(folder.relative_to(ROOT))
+    parts = folder.parts
+    if "build" in parts:
+        return str(Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]))
+    return str(folder)
 
 
 def load_run(label, folder, config_path):
@@ -291,7 +306,7 @@ def load_run(label, folder, config_path):
 
 
 def bench_folders(runs, bench):
-    """Run folder of a bench at each corner or sample, from the runs given, later runs first."""
+    """Run folder of a bench at each corner or sample; where two runs hold one, the earlier run given."""
     found = {}
     for run in runs:
         base = run.folder / "spec" / bench
@@ -768,6 +783,9 @@ STRETCH_FIGURES = {
 }
 
 
+TONE_LEVEL = re.compile(r"^note: at (-?[0-9.]+) dBm a tone", re.MULTILINE)
+
+
 def stretch_section(sources):
     """The stretch rows' benches at each corner that ran them, with the
     figures that show how far each is from its limit."""
@@ -778,16 +796,24 @@ def stretch_section(sources):
              "the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand above the",
              "transient's numerical floor; otherwise it prints its slopes and no IIP3.", ""]
     for bench, figures_wanted in STRETCH_FIGURES.items():
-        folders = bench_folders(sources.runs, bench)
-        if not folders:
+        # every run of the bench is listed, so that a second run at other tone levels stands beside the first
+        rows = []
+        for run in sources.runs:
+            for where, (_, folder) in bench_folders([run], bench).items():
+                log = folder / "command.log"
+                figures = read_figures(log)
+                levels = [] if bench != "two_tone" else TONE_LEVEL.findall(log.read_text())
+                rows.append([where] + ([" and ".join(levels) + " dBm"] if bench == "two_tone" else [])
+                            + [number(figures[name], 3) + (f" {unit}" if unit else "") if name in figures
+                               else "not measured" for name, _, unit in figures_wanted] + [run.label])
+        if not rows:
             lines += [f"The {bench} bench was not run.", ""]
             continue
-        rows = []
-        for where, (run, folder) in folders.items():
-            figures = read_figures(folder / "command.log")
-            rows.append([where] + [number(figures[name], 3) + (f" {unit}" if unit else "") if name in figures
-                                   else "not measured" for name, _, unit in figures_wanted] + [run.label])
-        lines += table(["Corner"] + [label for _, label, _ in figures_wanted] + ["Run"], rows) + [""]
+        header = ["Corner"] + (["Tone levels"] if bench == "two_tone" else [])
+        lines += table(header + [label for _, label, _ in figures_wanted] + ["Run"], rows) + [""]
+    for key, reason in sources.pending.items():
+        if key.startswith("stretch_"):
+            lines += [f"Pending, row {key.removeprefix('stretch_')} (signoff/pending): {reason}", ""]
     return lines
 
 

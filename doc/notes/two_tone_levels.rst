@@ -23,6 +23,13 @@ Attempts, each at tt:
    past the linear region. The intercept read at -40 dBm alone is
    -40 + (-37.98 + 75.35) / 2 = -21.3 dBm; the transient took 1844 s of CPU.
 
-Fix: the levels move to -45 and -40 dBm, between the floor and the onset of
-compression. The result of that run stands in the datasheet's stretch
-section, and the row stays in signoff/pending while it is below -20 dBm.
+Fix: the levels move to -45 and -40 dBm, below the onset of compression
+(``signoff sim signoff/qtank.toml two_tone --corner tt`` on commit 3ca5cd8).
+There the fundamental rises 0.96 dB/dB and IM3 stands 49 dB above the floor,
+but IM3 rises only 1.89 dB/dB (-84.81 to -75.35 dBm at the output), so the
+bench still gives no IIP3; the intercept read at -45 dBm alone is -24.0 dBm.
+IM3 rising slower than 3 dB/dB at low levels and faster near compression
+points to a product that is not purely third order, such as the Q-enhanced
+tank's damping moving with the swing; this was not simulated apart. The
+stretch row iip3 (at least -20 dBm) stays in signoff/pending with these
+figures, and its results stand in the datasheet's stretch section.
