@@ -102,9 +102,12 @@ The benches that print no CPU time were timed at tt alone with
 `/usr/bin/time signoff sim signoff/qtank.toml BENCH --corner tt --samples 0
 -j 1` on commit 4e4638b (user time): detector 67 s for one run (the 30-seed
 row runs it 31 times), dac_recovery 29 s, dac_reference_step 5 s. The
-two-tone bench's single transient is the longest job of the run; it now
-comes first in the configuration, because started last it set the run's
-wall time. The fault coupling_too_low calibrates to an invalid code, after
+two-tone bench's single transient is the longest job of the run, and
+signoff started it 71 minutes into the run, after the calibrated,
+supply-tone and band-edge runs, so it set the run's wall time. Moving the
+bench first in the configuration did not make signoff start it earlier (a CI
+run of commit 45d6787, stopped after four minutes with the calibrated and
+band benches running), so the configuration keeps its order. The fault coupling_too_low calibrates to an invalid code, after
 which the tanks ring through the rest of the schedule and its transient
 took 1485 s of CPU, most of the 1635 s that the four faults took after the
 spec check.
