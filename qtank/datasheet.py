@@ -468,7 +468,7 @@ def plot_gain(folders, path):
 
 
 def read_transient(folder):
-    from .benches import TRANSIENT_VECTORS
+    from .calibration import TRANSIENT_VECTORS
     from .spice_io import read_wrdata
     table = read_wrdata(folder / "transient.txt", TRANSIENT_VECTORS)
     return table["time"], table
@@ -477,7 +477,7 @@ def read_transient(folder):
 def plot_calibration(folder, vdd, path):
     from types import SimpleNamespace
 
-    from .benches import read_calibration
+    from .calibration import read_calibration
     from .schedule import Schedule
     pyplot = _pyplot()
     t, table = read_transient(folder)
@@ -495,7 +495,7 @@ def plot_calibration(folder, vdd, path):
     top.set_ylabel("output (mV)")
     top.legend(fontsize=7, loc="lower left")
     top.grid(alpha=0.3)
-    from .benches import crossings
+    from .calibration import crossings
     strobes = [edge for edge in crossings(t, table["v(xdut.strobe)"], vdd / 2) if edge <= calibration.done_time]
     limit = top.get_ylim()[1]
     for edge, (code, oscillates) in zip(strobes, calibration.trials):

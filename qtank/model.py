@@ -5,8 +5,8 @@ import re
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import benches, measure, ngspice, tank
-from .schedule import Schedule
+from . import calibration, measure, ngspice, tank
+from .schedule import TARGET_HZ, Schedule
 from .spice_io import read_wrdata
 
 OSDI = ngspice.ROOT / "build" / "model" / "qtank.osdi"
@@ -207,8 +207,8 @@ def run_input(corner, nominal):
         fits.append(fit_input(table["frequency"], 1.0, pin, gate))
         if index == supply_index(nominal):
             freq = table["frequency"]
-            print(f"note: source EMF to pins {measure.gain_at(freq, pin, benches.TARGET_HZ):.3f} dB, "
-                  f"to gates {measure.gain_at(freq, gate, benches.TARGET_HZ):.3f} dB at 2.4 GHz")
+            print(f"note: source EMF to pins {measure.gain_at(freq, pin, TARGET_HZ):.3f} dB, "
+                  f"to gates {measure.gain_at(freq, gate, TARGET_HZ):.3f} dB at 2.4 GHz")
     g_pin, c_pin, k_gate = (np.array(column) for column in zip(*fits))
     index = supply_index(nominal)
     k_nominal, k_slope = relative_slope(SUPPLIES, k_gate, nominal)
@@ -345,40 +345,40 @@ def bench(corner):
     transistors'."""
     link_osdi(corner.folder)
     sweep = tank.Sweep()
-    prediction = benches.predict(corner, sweep)
-    band, damping = benches.band_choice(corner, sweep, prediction)
-    run = benches.calibrate_and_judge(corner, band, damping, Schedule(tail=0.0), sweep, burst_emf=0)
+    prediction = calibration.predict(corner, sweep)
+    band, damping = calibration.band_choice(corner, sweep, prediction)
+    run = calibration.calibrate_and_judge(corner, band, damping, Schedule(tail=0.0), sweep, burst_emf=0)
     code = max(run.calibration.code, 0)
-    benches.figure("valid", run.valid)
-    benches.figure("code", code)
-    benches.figure("band", band)
+    calibration.figure("valid", run.valid)
+    calibration.figure("code", code)
+    calibration.figure("band", band)
 
     parameters, zero = fit_corner(corner, band)
     write_parameters(corner.folder, parameters, corner, band, code)
     for name, value in parameters.items():
         print(f"note: model parameter {name} {value:.6g}")
     if zero is not None:
-        benches.figure("differential_zero_code", zero)
-    benches.figure("gm_in_ms", parameters["gm_in"] * 1e3)
-    benches.figure("c_step_ff", parameters["c_step"] * 1e15)
-    benches.figure("g_slope_ms", parameters["g_slope"] * 1e3)
-    benches.figure("code_vdd_per_v", parameters["code_vdd"])
+        calibration.figure("differential_zero_code", zero)
+    calibration.figure("gm_in_ms", parameters["gm_in"] * 1e3)
+    calibration.figure("c_step_ff", parameters["c_step"] * 1e15)
+    calibration.figure("g_slope_ms", parameters["g_slope"] * 1e3)
+    calibration.figure("code_vdd_per_v", parameters["code_vdd"])
 
     freq, h, model_cpu = run_model(corner, parameters, code, band, corner.vdd)
     model_peak = measure.peak(freq, h)
     _, _, transistor_cpu = transistor_sweep(corner, band, code)
     print(f"note: model peak {model_peak.gain_db:.3f} dB at {model_peak.frequency / 1e6:.1f} MHz, "
           f"transistors {run.peak.gain_db:.3f} dB at {run.peak.frequency / 1e6:.1f} MHz")
-    benches.figure("model_peak_gain_db", model_peak.gain_db)
-    benches.figure("model_peak_mhz", model_peak.frequency / 1e6)
-    benches.figure("model_gain_db", measure.gain_at(freq, h, benches.TARGET_HZ))
-    benches.publish(run.valid, [
+    calibration.figure("model_peak_gain_db", model_peak.gain_db)
+    calibration.figure("model_peak_mhz", model_peak.frequency / 1e6)
+    calibration.figure("model_gain_db", measure.gain_at(freq, h, TARGET_HZ))
+    calibration.publish(run.valid, [
         ("transistor_peak_gain_db", lambda: run.peak.gain_db),
         ("peak_gain_error_db", lambda: abs(model_peak.gain_db - run.peak.gain_db)),
     ])
-    benches.figure("model_sweep_cpu_s", model_cpu)
-    benches.figure("transistor_sweep_cpu_s", transistor_cpu)
-    benches.figure("sweep_cpu_ratio", transistor_cpu / max(model_cpu, 1e-3))
-    benches.figure("transient_cpu_s", run.transient_cpu)
-    benches.figure("ac_cpu_s", sweep.cpu)
-    benches.figure("block_cpu_s", BlockRuns.cpu)
+    calibration.figure("model_sweep_cpu_s", model_cpu)
+    calibration.figure("transistor_sweep_cpu_s", transistor_cpu)
+    calibration.figure("sweep_cpu_ratio", transistor_cpu / max(model_cpu, 1e-3))
+    calibration.figure("transient_cpu_s", run.transient_cpu)
+    calibration.figure("ac_cpu_s", sweep.cpu)
+    calibration.figure("block_cpu_s", BlockRuns.cpu)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qtank import benches, ngspice, tank
+from qtank import benches, calibration as judging, ngspice, tank
 from qtank.schedule import Schedule
 
 CASES = Path(__file__).parent / "cases"
@@ -15,7 +15,7 @@ JUDGED = ["power_mw", "residual_mv", "gain_db", "peak_gain_db", "bw_mhz", "peak_
 
 def recorded(name):
     case = json.loads((CASES / name).read_text())
-    calibration = benches.Calibration(**{**case["calibration"],
+    calibration = judging.Calibration(**{**case["calibration"],
                                          "trials": [tuple(trial) for trial in case["calibration"]["trials"]]})
     sweep = case["damping"]
     common, common_found = tank.zero_code(sweep["codes"], sweep["common"], "common")
@@ -27,10 +27,10 @@ def recorded(name):
 
 def judge(case, calibration, damping, monkeypatch):
     # the cases were recorded with the margin and the trial length of their run
-    monkeypatch.setattr(benches, "MARGIN", case["margin"])
+    monkeypatch.setattr(judging, "MARGIN", case["margin"])
     monkeypatch.setattr(Schedule, "expected_cycles", case["expected_cycles"])
-    valid = benches.validity(calibration, damping, case["idle_oscillating"], Schedule())
-    benches.publish(valid, [(name, lambda value=value: value) for name, value in case["measured"].items()])
+    valid = judging.validity(calibration, damping, case["idle_oscillating"], Schedule())
+    judging.publish(valid, [(name, lambda value=value: value) for name, value in case["measured"].items()])
     return valid
 
 
@@ -56,7 +56,7 @@ def test_valid_calibration_prints_every_judged_figure(capsys, monkeypatch):
 def test_judged_figure_is_not_measured_after_an_invalid_calibration():
     def fails():
         raise AssertionError("measured after an invalid calibration")
-    benches.publish(0, [("gain_db", fails)])
+    judging.publish(0, [("gain_db", fails)])
 
 
 class FakeSweep:

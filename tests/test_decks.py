@@ -1,7 +1,7 @@
 import pytest
 
 from qtank import ngspice, tank
-from qtank.benches import available_dbm_to_emf
+from qtank.calibration import available_dbm_to_emf
 from qtank.schedule import Schedule
 
 
