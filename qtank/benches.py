@@ -1,3 +1,4 @@
+import resource
 import sys
 
 import numpy as np
@@ -295,7 +296,15 @@ def main(argv=None):
     except (ngspice.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    figure("cpu_s", cpu_seconds())
     return 0
+
+
+def cpu_seconds():
+    """CPU time of this bench run: the driver and every simulator it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
