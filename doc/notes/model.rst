@@ -87,8 +87,16 @@ transformer's coupling as 0.6 in place of 0.8. Each code then cancels a
 quarter less of the coil loss: at band 8 and tt the common-mode zero damping
 moves from code 15.54 to 22.72. The calibrated bench at tt on
 the patched copy of commit 1f1bbf1 chose band 7 and found trials 16:0, 24:1,
-20:1, 18:0, 19:1 against a differential zero at 22.54, which is not valid;
-the fault is listed to fail cal_valid_typ.
+20:1, 18:0, 19:1 against a differential zero at 22.54, which is not valid,
+and its tanks then rang through the rest of the schedule, which made its
+transient the longest run of the whole CI run. The fault is therefore aimed
+at dac_threshold_code, a row of AC runs alone: the dac bench on a patched
+copy of commit 7dc9424 (2026-12-25) gave threshold codes of 23.1 at tt,
+15.0 at ff_cold and 25.6 at ss_cold, and at ss_hot no code up to 31 reaches
+zero damping, so the row fails there as not measured. A run of that row
+alone on the patched copy (``signoff run --only =spec
+--items=dac_threshold_code``, as the faults check runs it) failed it in
+295 s of wall time with two jobs.
 The model bench at tt on the same patched copy fits a damping slope
 g_slope of 0.313 mS per code against 0.403 mS without the fault, and its
 calibration, at code 16 and band 7, is not valid either, so it prints no
