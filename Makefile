@@ -31,7 +31,7 @@ test: setup build
 signoff: build
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  /usr/bin/time -f "$$config: wall %e s, user %U s, system %S s" signoff run $$config || exit 1; \
 	done
 
 check: test signoff

@@ -1,6 +1,7 @@
 qtank analog top, AC sweeps and noise at fixed band and gain codes
-* rows tank_re_zin_falls, dac_threshold_code, band_step, and after calibration gain_typ, gain,
-* bandwidth, noise_figure, gm_headroom, gain_2g3, gain_2g5 and model_agreement
+* rows tank_re_zin_falls, input_short_isolation, dac_threshold_code, band_step, and after
+* calibration gain_typ, gain, bandwidth, noise_figure, gm_headroom, gain_2g3, gain_2g5 and
+* model_agreement
 
 .include header.spice
 .include cells.spice
@@ -16,6 +17,7 @@ qtank analog top, AC sweeps and noise at fixed band and gain codes
 .param gain_runs = 0
 .param zin_runs = 0
 .param final_run = 0
+.param shorted_runs = 0
 .param start_hz = 1.9g
 .param stop_hz = 2.9g
 .param points = 501
@@ -106,6 +108,7 @@ xdut inp inn outp outn vdd 0 irefpin band0 band1 band2 band3
 .csparam gain_runs = {gain_runs}
 .csparam zin_runs = {zin_runs}
 .csparam final_run = {final_run}
+.csparam shorted_runs = {shorted_runs}
 .csparam start_hz = {start_hz}
 .csparam stop_hz = {stop_hz}
 .csparam points = {points}
@@ -162,6 +165,17 @@ while sweep_band <= band_last
       reset
       ac lin $&points $&start_hz $&stop_hz
       wrdata ac_gain_{$band_text}_{$code_text}.txt v(outp) v(outn) v(inp) v(inn)
+    end
+
+    * the same gain run with done low, the input pins shorted as during the trials
+    if shorted_runs > 0
+      alterparam gain = 1
+      alterparam done = 0
+      alterparam common = 0
+      alterparam differential = 0
+      reset
+      ac lin $&points $&start_hz $&stop_hz
+      wrdata ac_shorted_{$band_text}_{$code_text}.txt v(outp) v(outn) v(inp) v(inn)
     end
 
     let sweep_code = sweep_code + code_step

@@ -24,9 +24,14 @@ BURST_EMF_V = 5e-3
 
 DRAWN_CELLS = ["qtank_input_pair", "qtank_gm_pair"]
 
+# gain code of the input short's isolation run, inside the operating codes
+# of every corner
+SHORT_CODE = 12
+
 
 def tank_zin(corner):
-    """Re(Zin) of one active inductor at 2.4 GHz against the gain code."""
+    """Re(Zin) of one active inductor at 2.4 GHz against the gain code, and
+    the gain that the input short takes away while done is low."""
     sweep = tank.Sweep()
     band = tank.MIDDLE_BAND
     codes = list(range(0, 32, 4))
@@ -41,10 +46,23 @@ def tank_zin(corner):
         resistance.append(float(np.interp(TARGET_HZ, table["frequency"], zin.real)))
         print(f"note: code {code} re_zin {resistance[-1]:.3f} ohm")
     steps = np.diff(resistance)
+
+    # gain with the input short open and closed, at a code near the operating ones
+    code = SHORT_CODE
+    values = tank.plan(band, band, code, code, gain=1, sweep=(2.3e9, 2.5e9, 21))
+    values["shorted_runs"] = 1
+    sweep.run(corner, "input_short", values)
+    freq, h = tank.gain_response(corner.folder, band, code)
+    open_db = measure.gain_at(freq, h, TARGET_HZ)
+    table = read_wrdata(corner.folder / f"ac_shorted_{band}_{code}.txt", tank.VECTORS, complex_values=True)
+    shorted_db = measure.gain_at(table["frequency"], table["v(outp)"] - table["v(outn)"], TARGET_HZ)
+    print(f"note: band {band} code {code}, gain {open_db:.2f} dB with done high, {shorted_db:.2f} dB with done low")
+
     figure("re_zin_code0_ohm", resistance[0])
     figure("re_zin_code28_ohm", resistance[-1])
     figure("re_zin_fall_ohm", resistance[0] - resistance[-1])
     figure("monotonic", int(np.all(steps < 0)))
+    figure("input_short_db", open_db - shorted_db)
     figure("ac_cpu_s", sweep.cpu)
 
 
