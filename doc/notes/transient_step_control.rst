@@ -95,3 +95,66 @@ At tt their transients took 745 s (supply_tone, 2.625 us) and 734 s
 (two_tone, 3.125 us), and the two transients of band_edges, which stop at
 the end of the idle window, 133 and 136 s (``signoff sim
 signoff/qtank.toml BENCH --corner tt``, 2026-12-24).
+
+The final circuit
+-----------------
+
+The reference job of the CI time budget is the calibrated transient at tt
+of commit ced256f (``signoff sim signoff/qtank.toml calibrated --corner tt
+--samples 0`` in a worktree of that commit after ``make build``). On the
+host of 2026-12-25 it took 179 s of CPU for 52,641 accepted and 5,779
+rejected steps and 156,319 Newton iterations, 1.14 ms an iteration, the
+same counts that the issue's slower host gave in 533 s. The steps of that
+run fall into the schedule as follows.
+
+===========  ==========  ======  ============  ==============
+Stretch      ns          Steps   Mean step ps  Steps at 50 ps
+===========  ==========  ======  ============  ==============
+ramp         0 to 100    2,733   36.6          31%
+wait         100 to 600  10,433  47.9          93%
+calibration  to 1675     27,369  39.3          46%
+idle         to 1875     4,207   47.5          91%
+burst        to 1895     601     33.3          5%
+ring-down    to 2245     7,297   48.0          93%
+===========  ==========  ======  ============  ==============
+
+The wait, the idle window and the ring-down are quiet, and the 50 ps limit
+sets 42% of the steps there. The idle window and the ring-down need it (the
+idle check's spline and the residual's peak), while the wait does not.
+Stock ngspice fixes the step limit when the transient starts: a stop and
+resume of the deck's own ``.tran`` takes changed tolerances but not a new
+limit, so the wait keeps 50 ps. During calibration the short steps are
+spread over the whole clock period, with about 600 more steps at each clock
+edge phase and 400 more at each logic current pulse than elsewhere, so the
+ringing tanks set them more than the breakpoints do.
+
+A profile of a 300 ns slice (``perf record``) gave 62% of the CPU to the
+PSP model and 17% to libm, mostly PSP's exp, log and pow calls, 1.2% to the
+r3_cmc resistors and 4% to factoring and solving the matrix. The cost of a
+step is therefore set by the number of PSP instances, about 250: the 22 kit
+buffers at the pins hold 88 of them, the DAC 69, the comparator 25 and the
+detector 26, of which its three gain stages hold 7 (3% of the whole). The
+same slice with the schematics of the two drawn cells in place of their
+merged extractions took 19.9 s against 19.6 s for the same steps and
+iterations, so the extraction costs no measurable time.
+
+Tolerances were tried again on the final circuit, each a whole calibrated
+transient at tt on 2026-12-25, run by hand on a loaded host, so the
+iteration counts compare better than the CPU times.
+
+=========================  ==========  ==========  ======  ==================
+Settings                   Iterations  Steps       Code    Trials
+=========================  ==========  ==========  ======  ==================
+reltol 2e-3 (as used)      156,319     52,641      13      16:1 8:0 12:0 14:0 15:0
+reltol 3e-3                144,810     50,323      13      as used
+reltol 4e-3                136,589     48,987      12      15:1
+vntol 1e-4                 155,852     52,634      13      as used
+abstol 1e-9                144,324     52,637      13      as used
+abstol 1e-8                133,229     52,618      12      15:1
+reltol 3e-3, abstol 1e-9   132,588     50,299      12      15:1
+=========================  ==========  ==========  ======  ==================
+
+The last trial of the search sits next to the zero damping by design, so a
+looser tolerance can flip it and move the code by one, which moves every
+figure measured at the code. No setting that saves more than 8% kept the
+trials, and the step control stays as it was.
