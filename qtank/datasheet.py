@@ -390,13 +390,14 @@ def row_table(entries):
 
 CORNER_FIGURES = [("band", "Band", ""), ("code", "Code", ""), ("gain_reset_db", "Gain before calibration", "dB"),
                   ("gain_db", "Gain after calibration", "dB"), ("bw_mhz", "-3 dB bandwidth", "MHz"),
-                  ("nf_db", "Noise figure", "dB")]
+                  ("nf_db", "Noise figure", "dB"), ("offset_mv", "Output offset before the burst", "mV"),
+                  ("residual_mv", "Ring-down residual", "mV")]
 
 
 def corner_table(folders):
-    """Band, code, gain before and after calibration, bandwidth and noise
-    figure of each calibrated run; a figure that the bench did not print
-    reads 'not measured'."""
+    """Band, code, gain before and after calibration, bandwidth, noise
+    figure, output offset and ring-down residual of each calibrated run; a
+    figure that the bench did not print reads 'not measured'."""
     lines = ["| Corner | " + " | ".join(label for _, label, _ in CORNER_FIGURES) + " | Run |",
              "|---" * (len(CORNER_FIGURES) + 2) + "|"]
     missing = set()

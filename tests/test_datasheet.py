@@ -104,10 +104,11 @@ def test_figures_from_a_log(tmp_path):
 def test_corner_table_marks_a_figure_that_was_not_printed(tmp_path):
     folder = tmp_path / "spec" / "calibrated" / "tt"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("band = 9\ncode = 13\ngain_db = 14.4\nbw_mhz = 205\nnf_db = 5.1\n")
+    (folder / "command.log").write_text("band = 9\ncode = 13\ngain_db = 14.4\nbw_mhz = 205\nnf_db = 5.1\n"
+                                        "offset_mv = -0.12\nresidual_mv = 0.2\n")
     run = datasheet.Run("R1", tmp_path, "", "", "")
     lines, missing = datasheet.corner_table(datasheet.bench_folders([run], "calibrated"))
-    assert lines[2] == "| tt | 9 | 13 | not measured | 14.4 dB | 205 MHz | 5.1 dB | R1 |"
+    assert lines[2] == "| tt | 9 | 13 | not measured | 14.4 dB | 205 MHz | 5.1 dB | -0.12 mV | 0.2 mV | R1 |"
     assert missing == ["gain_reset_db"]
 
 
