@@ -55,7 +55,7 @@ class Prediction:
 
 
 def predict(corner, sweep):
-    damping = tank.damping_sweep(corner, tank.MIDDLE_BAND, tank.CODES, sweep)
+    damping = tank.damping_search(corner, tank.MIDDLE_BAND, sweep)
     code = tank.operating_code(damping)
     peaks = tank.band_sweep(corner, code, sweep)
     print(f"note: at band {tank.MIDDLE_BAND} zero damping at code {zero_text(damping)}")

@@ -16,6 +16,9 @@ MIDDLE_BAND = 8
 WINDOW_CODES = 2.0
 WINDOW_PER_BAND = 0.5
 
+# coarse step of the search at the middle band
+COARSE_STEP = 4
+
 VECTORS = ["v(outp)", "v(outn)", "v(inp)", "v(inn)"]
 
 
@@ -75,24 +78,101 @@ def zero_code(codes, dampings, mode):
         return float(beyond), False
 
 
-def damping_sweep(corner, band, codes, sweep):
-    """Zero-damping codes of the common and differential modes at one band:
-    where the net conductance of a tank at its resonance, seen by the probe
-    current, goes through zero."""
+def probe(corner, band, codes, sweep):
+    """Net conductance at resonance of the common and of the differential
+    mode at evenly spaced codes, from one run of the AC deck."""
     codes = list(codes)
     step = codes[1] - codes[0] if len(codes) > 1 else 1
-    sweep.run(corner, f"damping_band{band}_codes{codes[0]}to{codes[-1]}",
-              plan(band, band, codes[0], codes[-1], step, probe=1))
+    if len(codes) == 1:
+        name = f"damping_band{band}_code{codes[0]}"
+    else:
+        name = f"damping_band{band}_codes{codes[0]}to{codes[-1]}" + (f"by{step}" if step != 1 else "")
+    sweep.run(corner, name, plan(band, band, codes[0], codes[-1], step, probe=1))
     common, differential = [], []
     for code in codes:
         freq, table = response(corner.folder, "cm", band, code)
         common.append(net_conductance(freq, table))
         freq, table = response(corner.folder, "dm", band, code)
         differential.append(net_conductance(freq, table))
+    return common, differential
+
+
+def damping_from(band, codes, common, differential):
     common_zero, common_found = zero_code(codes, common, "common")
     differential_zero, differential_found = zero_code(codes, differential, "differential")
-    return Damping(band, codes, common, differential, common_zero, differential_zero,
+    return Damping(band, list(codes), list(common), list(differential), common_zero, differential_zero,
                    common_found, differential_found)
+
+
+def damping_sweep(corner, band, codes, sweep):
+    """Zero-damping codes of the common and differential modes at one band:
+    where the net conductance of a tank at its resonance, seen by the probe
+    current, goes through zero."""
+    codes = list(codes)
+    common, differential = probe(corner, band, codes, sweep)
+    return damping_from(band, codes, common, differential)
+
+
+def crossing_interval(dampings):
+    """Index of the first sample after which the damping goes from positive
+    to zero or negative, the pair that measure.zero_crossing reads."""
+    for index in range(len(dampings) - 1):
+        if dampings[index] > 0 and dampings[index + 1] <= 0:
+            return index
+    return None
+
+
+def runs_of(codes):
+    """Sorted codes split into runs of consecutive codes."""
+    runs = []
+    for code in codes:
+        if runs and code == runs[-1][-1] + 1:
+            runs[-1].append(code)
+        else:
+            runs.append([code])
+    return runs
+
+
+def damping_search(corner, band, sweep, codes=CODES, step=COARSE_STEP):
+    """The zero-damping codes that damping_sweep finds over codes, from fewer
+    AC runs. Every step-th code is swept first. Where a mode crosses between
+    two swept codes that are not adjacent, the two codes around the linear
+    estimate of its zero are swept next, until it crosses between adjacent
+    codes. A mode still damped at the last coarse code takes every code past
+    it. While the damping falls with the code, each zero comes from the same
+    two codes as in a sweep of every code."""
+    codes = list(codes)
+    coarse = codes[::step]
+    measured = dict(zip(coarse, zip(*probe(corner, band, coarse, sweep))))
+    tail = [code for code in codes if code > coarse[-1]]
+
+    # narrow each crossing
+    while True:
+        swept = sorted(measured)
+        wanted = set()
+        for mode in (0, 1):
+            dampings = [measured[code][mode] for code in swept]
+            index = crossing_interval(dampings)
+            if index is None:
+                if dampings[-1] > 0:
+                    wanted.update(tail)
+                continue
+            low, high = swept[index], swept[index + 1]
+            if high - low == 1:
+                continue
+            estimate = low + (high - low) * dampings[index] / (dampings[index] - dampings[index + 1])
+            inside = [code for code in codes if low < code < high]
+            nearest = [code for code in inside if math.floor(estimate) <= code <= math.floor(estimate) + 1]
+            wanted.update(nearest or inside[-1:])
+        wanted -= set(measured)
+        if not wanted:
+            break
+        for run in runs_of(sorted(wanted)):
+            measured.update(zip(run, zip(*probe(corner, band, run, sweep))))
+
+    swept = sorted(measured)
+    return damping_from(band, swept, [measured[code][0] for code in swept],
+                        [measured[code][1] for code in swept])
 
 
 def near_zero(corner, band, predicted, sweep):

@@ -98,6 +98,102 @@ def test_second_sweep_opens_to_every_code_when_the_zero_moved_out(monkeypatch):
     assert damping.common_zero == pytest.approx(27.5)
 
 
+class FakeProbe:
+    """Net conductance of both modes as functions of the code."""
+
+    def __init__(self, common, differential):
+        self.modes = common, differential
+        self.runs = []
+
+    def __call__(self, corner, band, codes, sweep):
+        codes = list(codes)
+        self.runs.append(codes)
+        return [self.modes[0](code) for code in codes], [self.modes[1](code) for code in codes]
+
+    def every_code(self):
+        return tank.damping_from(8, tank.CODES, *self(None, 8, tank.CODES, None))
+
+    @property
+    def codes(self):
+        return sum(self.runs, [])
+
+
+def bowed(zero, slope=0.4e-3, bow=0.008e-3):
+    return lambda code: slope * (zero - code) + bow * (code - zero) ** 2
+
+
+def search(monkeypatch, common, differential):
+    fake = FakeProbe(common, differential)
+    monkeypatch.setattr(tank, "probe", fake)
+    found = tank.damping_search(None, 8, None)
+    return fake, found
+
+
+@pytest.mark.parametrize("zeros", [(15.54, 21.74), (9.4, 13.6), (16.0, 21.0), (0.5, 3.2), (27.6, 30.9),
+                                   (22.0, 22.3)])
+def test_search_finds_the_zeros_of_the_sweep_of_every_code(monkeypatch, zeros):
+    fake, found = search(monkeypatch, bowed(zeros[0]), bowed(zeros[1]))
+    assert fake.runs[0] == list(range(0, 29, 4))
+    assert len(fake.codes) <= 13
+    assert len(set(fake.codes)) == len(fake.codes)
+    whole = fake.every_code()
+    assert found.common_zero == whole.common_zero
+    assert found.differential_zero == whole.differential_zero
+    assert (found.common_found, found.differential_found) == (True, True)
+
+
+def test_search_sweeps_the_two_codes_around_the_estimate_of_each_zero(monkeypatch):
+    fake, found = search(monkeypatch, bowed(15.54), bowed(21.74))
+    assert fake.runs[1:] == [[15], [21, 22]]
+    assert found.codes == [0, 4, 8, 12, 15, 16, 20, 21, 22, 24, 28]
+    assert found.common_zero == pytest.approx(15.54, abs=0.05)
+
+
+def test_search_sweeps_past_the_coarse_codes_for_a_mode_that_never_crosses(monkeypatch, capsys):
+    fake, found = search(monkeypatch, bowed(25.5), bowed(40.0))
+    assert fake.runs[1:] == [[25, 26], [29, 30, 31]]
+    assert not found.differential_found
+    assert found.differential_zero == 32.0
+    assert found.codes[-1] == 31
+    assert "never crosses zero damping over codes 0 to 31" in capsys.readouterr().out
+    assert found.common_zero == fake.every_code().common_zero
+
+
+def test_search_takes_a_mode_undamped_at_the_lowest_code_as_below(monkeypatch):
+    fake, found = search(monkeypatch, bowed(12.3), bowed(-2.0))
+    assert fake.runs[1:] == [[13]]
+    assert not found.differential_found
+    assert found.differential_zero == -1.0
+    assert found.lower_zero == -1.0
+    whole = fake.every_code()
+    assert (found.common_zero, found.differential_zero) == (whole.common_zero, whole.differential_zero)
+
+
+def test_search_of_a_zero_on_a_coarse_code_reads_the_code_below_it(monkeypatch):
+    fake, found = search(monkeypatch, bowed(16.0, bow=0), bowed(40.0))
+    assert fake.runs[1] == [15]
+    assert found.common_zero == 16.0
+
+
+def test_search_narrows_again_when_the_estimate_misses(monkeypatch):
+    fake, found = search(monkeypatch, lambda code: 1e-3 if code < 13.5 else -1e-3, bowed(40.0))
+    assert fake.runs[1:] == [[14, 15], [29, 30, 31], [13]]
+    assert found.common_zero == 13.5
+
+
+def test_search_fails_on_a_missing_sweep(tmp_path):
+    class Runs:
+        def run(self, corner, name, values):
+            self.values = values
+
+    corner = ngspice.Corner("tt", "tt", 1.2, 27, "", None, None, tmp_path)
+    runs = Runs()
+    with pytest.raises(ValueError, match="file not found"):
+        tank.damping_search(corner, 8, runs)
+    assert (runs.values["code_first"], runs.values["code_last"], runs.values["code_step"]) == (0, 28, 4)
+    assert runs.values["probe_runs"] == 1
+
+
 def test_operating_code_is_the_lowest_oscillating_code_less_the_margin():
     damping = tank.Damping(9, [], [], [], 18.4, 26.1, True, True)
     assert tank.operating_code(damping, margin=5) == 14
