@@ -45,9 +45,13 @@ Istop_n 0 outn sin(0 {-150m/120.5} 2.4g 60n)
 
 * The trial's tone starts 30 ns before the strobe rather than at the kick, because
 * the hold and the gain stages' couplings settle within a few ns and the carrier's
-* cycles set the cost of every run.
+* cycles set the cost of every run. It stops 5 ns after the strobe, after exactly
+* 84 cycles. The comparator has decided by then, although osc rises only 5 to 10 ns
+* after the strobe.
 Itone_p 0 outp sin(0 {swing/120.5} 2.4g 155n)
 Itone_n 0 outn sin(0 {swing/120.5} 2.4g 155n)
+Itone_stop_p 0 outp sin(0 {-swing/120.5} 2.4g 190n)
+Itone_stop_n 0 outn sin(0 {-swing/120.5} 2.4g 190n)
 
 * logic edges through the IP's buffers, quench high from the start as in reset
 Vquench quench_source 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 60n 0 60.3n {vdd} 110n {vdd} 110.3n 0)
@@ -82,34 +86,64 @@ let margin_mv = (threshold - detected)*1e3
 print margin_mv
 
 * bisection on the drive
+* Drives lie on a grid of 64 steps up to twice the nominal. The search starts
+* over 0.5 to 1.5 times the nominal, which holds the row's limits, and runs an
+* end of that range only when the last step ends beside it. When that end
+* disagrees, the search goes on below 0.5 or above 1.5 times the nominal, so it
+* ends on the same step as a bisection over the whole grid.
 * Plain variables carry the search from run to run, because every tran starts a
 * new plot and vectors made by let stay behind in the old one.
-let top = 2*$nominal
-set low = 0
-set high = "$&top"
+set low = 16
+set high = 48
+set low_known = 0
+set high_known = 0
 set low_swing = 0
 set high_swing = 0
-repeat 6
-  let middle = ($low + $high)/2
-  alterparam swing = $&middle
-  set middle = "$&middle"
-  reset
-  tran 1n 205n
-  meas tran level find v(osc) at=203n
-  meas tran supply find v(vdd) at=203n
-  meas tran mean avg v(outp) from=160n to=180n
-  let ripple = (v(outp) - mean)^2
-  meas tran power avg ripple from=160n to=180n
-  let amplitude = sqrt(2*power)
-  if (level gt 0.1*supply) and (level lt 0.9*supply)
-    echo "error: the verdict at $middle is not a logic level"
-  end
-  if level gt supply/2
-    set high = $middle
-    set high_swing = "$&amplitude"
-  else
-    set low = $middle
-    set low_swing = "$&amplitude"
+repeat 10
+  if ($high - $low gt 1) or ($low_known eq 0) or ($high_known eq 0)
+    if $high - $low gt 1
+      let next = floor(($low + $high)/2)
+    else
+      if $low_known eq 0
+        let next = $low
+      else
+        let next = $high
+      end
+    end
+    set next = "$&next"
+    let drive = $next*2*$nominal/64
+    alterparam swing = $&drive
+    set drive = "$&drive"
+    reset
+    tran 1n 205n
+    meas tran level find v(osc) at=203n
+    meas tran supply find v(vdd) at=203n
+    meas tran mean avg v(outp) from=160n to=180n
+    let ripple = (v(outp) - mean)^2
+    meas tran power avg ripple from=160n to=180n
+    let amplitude = sqrt(2*power)
+    if (level gt 0.1*supply) and (level lt 0.9*supply)
+      echo "error: the verdict at $drive is not a logic level"
+    end
+    if level gt supply/2
+      if $next eq $low
+        set low = 0
+        set low_swing = 0
+        set low_known = 1
+      end
+      set high = $next
+      set high_swing = "$&amplitude"
+      set high_known = 1
+    else
+      if $next eq $high
+        set high = 64
+        set high_swing = 0
+        set high_known = 1
+      end
+      set low = $next
+      set low_swing = "$&amplitude"
+      set low_known = 1
+    end
   end
 end
 
