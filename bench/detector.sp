@@ -87,7 +87,7 @@ print margin_mv
 
 * bisection on the drive
 * Drives lie on a grid of 64 steps up to twice the nominal. The search starts
-* over 0.5 to 1.5 times the nominal, which holds the row's limits, and runs an
+* over 0.5 to 1.5 times the nominal, the row's limits taken as drive, and runs an
 * end of that range only when the last step ends beside it. When that end
 * disagrees, the search goes on below 0.5 or above 1.5 times the nominal, so it
 * ends on the same step as a bisection over the whole grid.

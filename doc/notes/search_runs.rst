@@ -1,0 +1,139 @@
+Fewer runs in the damping and trip searches
+===========================================
+
+Two searches repeat in almost every CI run. Every bench that calibrates
+(calibrated, supply_tone, band_edges, two_tone, model, dac, band and drift)
+first finds the zero-damping codes of both modes at the middle band 8, and
+the detector testbench finds the tank swing at which the comparator trips.
+Both now reach the same answers with fewer simulations.
+
+Zero-damping search at the middle band
+--------------------------------------
+
+Both modes are swept at every fourth code (0 to 28) in one run of the AC
+deck. Where a mode's damping changes sign between two swept codes that are
+not adjacent, the two codes around the linear estimate of its zero are swept
+next, and this repeats until the sign changes between adjacent codes. A mode
+that is still damped at code 28 takes codes 29 to 31, so a mode that never
+crosses is taken as 32, as before, and a mode that is undamped at code 0 is
+taken as -1. The codes of one pass that lie next to each other share a deck
+run. The zero is interpolated between the same two adjacent codes as in a
+sweep of every code, so it is the same number as long as the damping falls
+steadily with the code, which it does at every corner below.
+
+The sweep at the chosen band is unchanged. Its window, its fallback to every
+code and the slope sigma_per_code_per_us that the dac bench fits over it
+therefore stay as they were.
+
+Each code costs about 1.4 s of CPU for its two AC runs (common and
+differential probe) and each start of the deck about 0.5 s, from the AC
+deck run by hand at tt with one and three codes (2026-12-25).
+
+The runs are ``signoff sim signoff/qtank.toml dac --corner X --samples 0
+-j 1``, before on commit 7dc9424 and after on commit 9e3f035, both on
+2026-12-25. The zeros at band 8 were the same to the last digit, and so
+was every figure of the bench.
+
+=======  =================  ========  ========  ==========  ==========
+Corner   Zeros at band 8    AC runs   AC runs   ac_cpu_s    ac_cpu_s
+         (common, diff.)    before    after     before      after
+=======  =================  ========  ========  ==========  ==========
+tt       15.54, 21.74       64        22        70.83       44.82
+ss_hot   26.22, above 31    64        26        77.98       52.34
+ff_cold  9.67, 13.94        64        26        63.90       42.47
+=======  =================  ========  ========  ==========  ==========
+
+At ff_cold the differential mode's first estimate fell one code high, so it
+took a fourth deck run (code 13). The figures of both versions:
+
+=======  ====  ==============  ======================  ==============  =====================
+Corner   Band  threshold_code  differential_zero_code  operating_code  sigma_per_code_per_us
+=======  ====  ==============  ======================  ==============  =====================
+tt       9     15.3121         not in the window       13              4.14547e-10
+ss_hot   13    24.1304         23.25                   21              2.66812e-10
+ff_cold  5     10.0878         not in the window       8               5.89406e-10
+=======  ====  ==============  ======================  ==============  =====================
+
+Trip search of the detector testbench
+-------------------------------------
+
+The trial drives lie on a grid of 64 steps up to twice the nominal of
+12.5 mV. The bisection now starts over 0.5 to 1.5 times the nominal (steps
+16 to 48), the limits of detector_trip_level taken as drive, and runs an end
+of that range only when its last step ends beside it. When that end disagrees,
+the search goes on below or above the range. It ends on the same step as the
+former bisection over the whole grid, with five trials instead of six. An end
+that is run adds one trial, and a trip outside the range four more. The
+trial's tone now stops 5 ns after the strobe, after 84 cycles, which removes
+about 330 of the 2,250 time points of a trial. The quiet run, the previous
+trial's 150 mV tone, the quench, the kick and the four runs under the supply
+tone are unchanged.
+
+A trial run at tt took 6.7 s of CPU (by hand with ``rusage``, 2026-12-25).
+Of this 0.3 s went to the first 50 ns, 1.8 s to the previous trial's tone
+and its ring-down (50 to 66 ns), 1.0 s to the quench, the kick and the
+release, and 3.6 s to the trial's tone (155 to 205 ns).
+
+The runs are ``signoff sim signoff/qtank.toml detector --corner X --samples
+0 -j 1``, and ``--samples 3`` at tt, before on commit 7dc9424 and after on
+commit a139c6b, all on 2026-12-25. CPU is the user time of the whole command
+from ``/usr/bin/time`` on a shared machine, where it scatters by about 10%.
+Every trip ended on the same grid step as before. The small changes of
+trip_mv come from the amplitude that the deck reads from 160 to 180 ns,
+which moves by up to 1% when the extra sources shift the time points.
+
+=============  ====  =====  ==========  ==========  ========  ========
+Run            Runs  Runs   trip_mv     trip_mv     CPU s     CPU s
+               was   now    was         now         was       now
+=============  ====  =====  ==========  ==========  ========  ========
+tt             11    10     12.794      12.795      61.8      51.6
+ss_cold        11    10     14.042      14.118      59.6      51.4
+ss_hot         11    10     15.942      15.945      58.6      50.7
+ff_cold        11    10     10.843      10.843      56.7      47.5
+ff_hot         11    10     14.297      14.292      59.6      47.5
+tt seed 1      11    10     17.683      17.713
+tt seed 2      11    10     12.111      12.111
+tt seed 3      11    10     13.173      13.182
+tt, 3 seeds                                         238.6     209.4
+=============  ====  =====  ==========  ==========  ========  ========
+
+The 3-seed command runs the nominal and the three seeds. The quiet margin,
+tone_trips (0 at every run) and tone_margin_mv did not change at any run.
+The time points of one bench run, over all its simulations, fell from
+between 17,962 and 20,039 to between 14,846 and 15,790.
+
+The tone stop was checked at tt with the deck of commit 7dc9424 run by hand
+(2026-12-25), the drive bisected to 0.1 uV around the trip in twelve trials
+between 13.28 and 13.67 mV of drive. Each
+trial gave the same verdict with the tone stopped at 190 ns as with the tone
+running on, although osc had not yet risen at 190 ns in any tripping trial
+and had at 195 ns.
+
+Changes that were tried and not used
+------------------------------------
+
+- A later trial tone. Started at 170 ns, with the amplitude read from 172 to
+  182 ns, the hold had not settled by the strobe. At tt the mean margin
+  from 180 to 185 ns at the nominal drive was 1.51 mV against 0.17 mV, and
+  the trip moved from between 13.28 and 13.67 mV of drive to between 14.06
+  and 14.45 mV.
+- A larger tstep. With ``tran 5n 205n`` the step limit rises to 4.1 ns, and
+  the solver steps over cycles of the 2.4 GHz tone. The amplitude read at
+  the nominal drive was 3.2 mV against 11.9 mV. The step stays at 1 ns.
+- A first guess from the margins. With the shift of det against thr taken
+  as growing with the square of the swing, the quiet and the nominal runs
+  give its slope, and the trip follows once the margin at which the
+  comparator turns is known. That margin, fitted from the trips above, was
+  -0.89 mV at tt, -2.58 at ss_cold, -1.44 at ss_hot, -0.61 at ff_cold and
+  -1.53 at ff_hot, so a fixed value puts the guess up to three steps off at
+  the corners. Seed 1 trips at 1.41 times the nominal with a quiet margin
+  above the nominal's, so its guess would be off by about ten steps. A
+  short range around the guess would then be missed often, and the search
+  would need more trials than the bisection.
+- A later start. The first 50 ns cost 5% of a trial, so removing part of
+  them would save little, and the supply-tone runs would need new delays.
+- A snapshot of the first 155 ns, which every trial shares (ngspice
+  ``snsave`` and ``snload``). ``snload`` reads the deck again by its file
+  name and, when the deck holds the control block, runs that block again.
+  It would need a second deck without control, beside the one that signoff
+  runs, so it was not used.
