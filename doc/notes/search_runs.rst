@@ -104,13 +104,15 @@ between 17,962 and 20,039 to between 14,846 and 15,790.
 
 The tone stop was checked at tt with the deck of commit 7dc9424 run by hand
 (2026-12-25), the drive bisected to 0.1 uV around the trip in twelve trials
-between 13.28 and 13.67 mV of drive. Each
-trial gave the same verdict with the tone stopped at 190 ns as with the tone
-running on, although osc had not yet risen at 190 ns in any tripping trial
-and had at 195 ns.
+between 13.28 and 13.67 mV of drive. Each trial gave the same verdict with
+the tone stopped at 190 ns as with the tone running on, although osc had not
+yet risen at 190 ns in any tripping trial and had at 195 ns.
 
 Changes that were tried and not used
 ------------------------------------
+
+Each was run by hand with ``ngspice -b`` on the deck of commit 7dc9424
+(2026-12-25), at tt unless noted.
 
 - A later trial tone. Started at 170 ns, with the amplitude read from 172 to
   182 ns, the hold had not settled by the strobe. At tt the mean margin
@@ -123,13 +125,14 @@ Changes that were tried and not used
 - A first guess from the margins. With the shift of det against thr taken
   as growing with the square of the swing, the quiet and the nominal runs
   give its slope, and the trip follows once the margin at which the
-  comparator turns is known. That margin, fitted from the trips above, was
-  -0.89 mV at tt, -2.58 at ss_cold, -1.44 at ss_hot, -0.61 at ff_cold and
-  -1.53 at ff_hot, so a fixed value puts the guess up to three steps off at
-  the corners. Seed 1 trips at 1.41 times the nominal with a quiet margin
-  above the nominal's, so its guess would be off by about ten steps. A
-  short range around the guess would then be missed often, and the search
-  would need more trials than the bisection.
+  comparator turns is known. That margin, from the mean of thr less det
+  over 180 to 185 ns in the quiet and nominal runs at each corner and the
+  trips above, was -0.89 mV at tt, -2.58 at ss_cold, -1.44 at ss_hot,
+  -0.61 at ff_cold and -1.53 at ff_hot, so a fixed value puts the guess
+  about three steps off at the corners. Mismatch moves it further. Seed 1
+  trips at 1.41 times the nominal with a quiet margin only 0.7 mV above
+  the nominal's. A short range around the guess would then be missed
+  often, and the search would need more trials than the bisection.
 - A later start. The first 50 ns cost 5% of a trial, so removing part of
   them would save little, and the supply-tone runs would need new delays.
 - A snapshot of the first 155 ns, which every trial shares (ngspice
