@@ -23,6 +23,9 @@ BURST_EMF_V = 5e-3
 
 DRAWN_CELLS = ["qtank_input_pair", "qtank_gm_pair"]
 
+# output offset, averaged over the end of the idle window
+OFFSET_WINDOW_S = 100e-9
+
 
 def tank_zin(corner):
     """Re(Zin) of one active inductor at 2.4 GHz against the gain code."""
@@ -81,6 +84,23 @@ def extracted_cells(corner, cells=DRAWN_CELLS):
     return count
 
 
+def idle_offset(t, v, schedule, window=OFFSET_WINDOW_S):
+    """Time average of v over the last part of the idle window, which ends
+    where the burst begins."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
+        raise ValueError("the output offset needs time and voltage records of the same length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the output offset needs finite records")
+    stop = schedule.idle_end
+    start = stop - window
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"offset window {start:g} to {stop:g} s lies outside the record {t[0]:g} to {t[-1]:g} s")
+    times = np.concatenate([[start], t[(t > start) & (t < stop)], [stop]])
+    return float(np.trapezoid(np.interp(times, t, v), times) / window)
+
+
 def calibrated(corner):
     """Band choice, calibration from power-up with a carrier at the input,
     idle, burst and ring-down, then AC and .noise at the final code."""
@@ -91,6 +111,12 @@ def calibrated(corner):
     run = calibrate_and_judge(corner, band, damping, schedule, sweep, burst_emf=BURST_EMF_V)
     t, table, calibration, peak = run.t, run.table, run.calibration, run.peak
     final = run.final
+
+    def offset_mv():
+        offset = 1e3 * idle_offset(t, table["v(outp)"] - table["v(outn)"], schedule)
+        print(f"note: output offset {offset:+.3f} mV, the mean of v(outp) - v(outn) over the "
+              f"{OFFSET_WINDOW_S * 1e9:.0f} ns before the burst")
+        return offset
 
     figure("cycles", calibration.cycles)
     figure("valid", run.valid)
@@ -104,6 +130,7 @@ def calibrated(corner):
                                               schedule.idle_end)),
         ("residual_mv", lambda: 1e3 * measure.ringdown_residual(
             t, table["v(outp)"] - table["v(outn)"], schedule.burst_end + 150e-9, schedule.burst_end + 350e-9)),
+        ("offset_mv", offset_mv),
         ("gain_db", lambda: measure.gain_at(final.freq, final.h, TARGET_HZ)),
         ("peak_gain_db", lambda: peak.gain_db),
         ("bw_mhz", lambda: run.bandwidth),

@@ -124,3 +124,30 @@ def test_every_transient_bench_sets_only_parameters_of_the_deck(monkeypatch, ben
     with pytest.raises(Stop):
         benches.BENCHES[bench](None)
     assert ".param band = 10" in filled[0]
+
+
+def test_idle_offset_is_the_mean_before_the_burst():
+    schedule = Schedule()
+    # uneven steps of 5 to 15 ps, as a transient takes them
+    steps = np.random.default_rng(1).uniform(5e-12, 15e-12, int(schedule.stop / 5e-12))
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    v = 0.5e-3 + 2e-3 * np.sin(2 * np.pi * 2.4e9 * t) + np.where(t > schedule.idle_end, 5e-3, 0.0)
+    assert benches.idle_offset(t, v, schedule) == pytest.approx(0.5e-3, abs=2e-6)
+
+
+def test_idle_offset_of_a_ramp_is_its_value_at_the_middle_of_the_window():
+    schedule = Schedule()
+    t = np.linspace(0, schedule.stop, 1001)
+    middle = schedule.idle_end - benches.OFFSET_WINDOW_S / 2
+    assert benches.idle_offset(t, 3.0 * t, schedule) == pytest.approx(3.0 * middle, rel=1e-9)
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.linspace(0, 1e-6, 101), np.zeros(101)),
+    (np.linspace(0, 3e-6, 101), np.zeros(100)),
+    (np.array([]), np.array([])),
+    (np.linspace(0, 3e-6, 101), np.full(101, np.nan)),
+])
+def test_idle_offset_fails_without_a_full_record(t, v):
+    with pytest.raises(ValueError):
+        benches.idle_offset(t, v, Schedule())
