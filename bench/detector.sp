@@ -1,7 +1,12 @@
 detector and comparator trip swing
 * rows detector_trip_spread, detector_trip_level and detector_tone_quiet
 
-.param vdd=1.2
+.include header.spice
+.include cells.spice
+
+* runs with the tanks quiet: the margin and the strobes under a supply tone
+.param quiet_runs = 1
+
 .param swing=0
 .param tone_peak=0
 .param tone_delay=0
@@ -67,6 +72,8 @@ Xcomparator det thr strobe verdict vdd 0 qtank_comparator
 Xverdict_buffer osc verdict vdd 0 sg13g2_buf_1
 Cosc osc 0 5f
 
+.csparam quiet_runs = {quiet_runs}
+
 .control
 set num_threads=1
 save v(outp) v(det) v(thr) v(osc) v(vdd)
@@ -77,13 +84,15 @@ save v(outp) v(det) v(thr) v(osc) v(vdd)
 set nominal = 12.5e-3
 
 * quiet tanks
-alterparam swing=0
-reset
-tran 1n 205n
-meas tran detected find v(det) at=183n
-meas tran threshold find v(thr) at=183n
-let margin_mv = (threshold - detected)*1e3
-print margin_mv
+if quiet_runs > 0
+  alterparam swing=0
+  reset
+  tran 1n 205n
+  meas tran detected find v(det) at=183n
+  meas tran threshold find v(thr) at=183n
+  let margin_mv = (threshold - detected)*1e3
+  print margin_mv
+end
 
 * bisection on the drive
 * Drives lie on a grid of 64 steps up to twice the nominal. The search starts
@@ -156,33 +165,35 @@ else
 end
 
 * quiet tanks under a 20 mVpp supply tone, strobed at four phases of it
-alterparam swing=0
-alterparam tone_peak=10m
-set tone_trips = 0
-set tone_margin = 1e3
-foreach delay 5n 30n 55n 80n
-  alterparam tone_delay = $delay
-  reset
-  tran 1n 205n
-  meas tran detected_tone find v(det) at=183n
-  meas tran threshold_tone find v(thr) at=183n
-  meas tran level_tone find v(osc) at=203n
-  meas tran rail_tone find v(vdd) at=203n
-  let phase_margin = (threshold_tone - detected_tone)*1e3
-  if phase_margin lt $tone_margin
-    set tone_margin = "$&phase_margin"
+if quiet_runs > 0
+  alterparam swing=0
+  alterparam tone_peak=10m
+  set tone_trips = 0
+  set tone_margin = 1e3
+  foreach delay 5n 30n 55n 80n
+    alterparam tone_delay = $delay
+    reset
+    tran 1n 205n
+    meas tran detected_tone find v(det) at=183n
+    meas tran threshold_tone find v(thr) at=183n
+    meas tran level_tone find v(osc) at=203n
+    meas tran rail_tone find v(vdd) at=203n
+    let phase_margin = (threshold_tone - detected_tone)*1e3
+    if phase_margin lt $tone_margin
+      set tone_margin = "$&phase_margin"
+    end
+    if (level_tone gt 0.1*rail_tone) and (level_tone lt 0.9*rail_tone)
+      echo "error: the verdict under the tone at $delay is not a logic level"
+    end
+    if level_tone gt rail_tone/2
+      let trips = $tone_trips + 1
+      set tone_trips = "$&trips"
+    end
   end
-  if (level_tone gt 0.1*rail_tone) and (level_tone lt 0.9*rail_tone)
-    echo "error: the verdict under the tone at $delay is not a logic level"
-  end
-  if level_tone gt rail_tone/2
-    let trips = $tone_trips + 1
-    set tone_trips = "$&trips"
-  end
+  let tone_margin_mv = $tone_margin
+  let tone_trips = $tone_trips
+  print tone_margin_mv tone_trips
 end
-let tone_margin_mv = $tone_margin
-let tone_trips = $tone_trips
-print tone_margin_mv tone_trips
 .endc
 
 .end

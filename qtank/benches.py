@@ -1,3 +1,4 @@
+import re
 import resource
 import sys
 
@@ -320,12 +321,39 @@ def drift(corner):
     figure("ac_cpu_s", sweep.cpu)
 
 
+DETECTOR_FIGURES = ["trip_mv", "trip_ratio"]
+QUIET_FIGURES = ["margin_mv", "tone_margin_mv", "tone_trips"]
+DETECTOR_FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def detector(corner):
+    """Tank swing at which the comparator trips, and with the tanks quiet,
+    the margin and the strobes under a supply tone. A mismatch sample runs
+    the trip search alone, because only the trip spread row judges samples."""
+    quiet = 0 if corner.seed else 1
+    log, _ = ngspice.run_deck("detector.sp", corner, "detector", {"quiet_runs": quiet})
+    printed = {}
+    for line in log.splitlines():
+        match = DETECTOR_FIGURE.match(line)
+        if match:
+            printed[match.group(1)] = match.group(2)
+    names = DETECTOR_FIGURES + (QUIET_FIGURES if quiet else [])
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise ngspice.SimulationError("the detector deck printed no " + ", ".join(missing))
+    for name in names:
+        try:
+            figure(name, float(printed[name]))
+        except ValueError:
+            raise ngspice.SimulationError(f"unparsed figure {name} = {printed[name]}") from None
+
+
 def model(corner):
     from . import model as stage_model
     stage_model.bench(corner)
 
 
-BENCHES = {"tank": tank_zin, "dac": dac, "calibrated": calibrated, "band": band,
+BENCHES = {"tank": tank_zin, "dac": dac, "calibrated": calibrated, "band": band, "detector": detector,
            "supply_tone": supply_tone, "band_edges": band_edges, "two_tone": two_tone,
            "drift": drift, "model": model}
 
