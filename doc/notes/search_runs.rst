@@ -108,6 +108,22 @@ between 13.28 and 13.67 mV of drive. Each trial gave the same verdict with
 the tone stopped at 190 ns as with the tone running on, although osc had not
 yet risen at 190 ns in any tripping trial and had at 195 ns.
 
+Mismatch samples
+----------------
+
+Only detector_trip_spread judges the 30 mismatch samples, while the quiet
+margin and the strobes under the supply tone are judged at the five
+corners alone. The detector bench is therefore a command bench
+(``python3 -m qtank.benches detector``) that fills the deck's quiet_runs
+parameter, 1 at a corner and 0 at a sample, so that a sample runs the trip
+search alone, five to ten trials, and no quiet run nor the four runs under
+the supply tone. A quiet comparator that trips is still caught at a sample,
+because the search then runs down to the lowest step and the trip ratio
+falls under 0.5. ``signoff sim signoff/qtank.toml detector --corner tt
+--samples 2 -j 3`` on commit eb437d2 (2026-12-25, shared machine) gave the
+same trips as above (12.795 mV at tt, 17.713 and 12.111 mV at seeds 1 and
+2) in 47.1 s of CPU at tt and 30.1 and 32.1 s at the seeds.
+
 Changes that were tried and not used
 ------------------------------------
 
