@@ -164,8 +164,8 @@ def calibrated(corner):
 def band(corner):
     """Peak frequency over the 16 band codes at the operating code."""
     sweep = tank.Sweep()
-    prediction = predict(corner, sweep)
-    frequencies = np.array([peak.frequency for peak in prediction.peaks])
+    prediction = predict(corner, sweep, every_band=True)
+    frequencies = np.array([prediction.peaks[code].frequency for code in tank.BANDS])
     for code, frequency in enumerate(frequencies):
         print(f"note: band {code} peaks at {frequency / 1e6:.1f} MHz")
     steps = np.diff(frequencies)
@@ -200,9 +200,10 @@ def supply_tone(corner):
 def band_edges(corner):
     """Calibrated gain at 2.3 and 2.5 GHz, each at the band chosen for it."""
     sweep = tank.Sweep()
-    prediction = predict(corner, sweep)
+    targets = {2.3e9: "gain_2g3_db", 2.5e9: "gain_2g5_db"}
+    prediction = predict(corner, sweep, targets=tuple(targets))
     cpu = 0.0
-    for target, label in ((2.3e9, "gain_2g3_db"), (2.5e9, "gain_2g5_db")):
+    for target, label in targets.items():
         chosen, damping = band_choice(corner, sweep, prediction, target)
         schedule = Schedule(tail=0.0)
         run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, name=f"transient_{label}",

@@ -48,28 +48,35 @@ def available_dbm_to_emf(dbm):
 
 @dataclass
 class Prediction:
-    """The sweep at the middle band and the band peaks at the code it predicts."""
+    """The search at the middle band and the band peaks at the code it
+    predicts, band code to peak."""
     damping: tank.Damping
     code: int
-    peaks: list
+    peaks: dict
 
 
-def predict(corner, sweep):
+def predict(corner, sweep, targets=(TARGET_HZ,), every_band=False):
+    """Zero damping at the middle band, then the peaks at its operating code
+    of the bands that the band choice for each target needs, or of every band."""
     damping = tank.damping_search(corner, tank.MIDDLE_BAND, sweep)
     code = tank.operating_code(damping)
-    peaks = tank.band_sweep(corner, code, sweep)
-    print(f"note: at band {tank.MIDDLE_BAND} zero damping at code {zero_text(damping)}")
+    if every_band:
+        peaks = dict(zip(tank.BANDS, tank.band_sweep(corner, code, sweep)))
+    else:
+        peaks = tank.band_search(corner, code, sweep, targets)
+    print(f"note: at band {tank.MIDDLE_BAND} zero damping at code {zero_text(damping)}; bands "
+          f"{', '.join(map(str, sorted(peaks)))} swept at code {code}")
     return Prediction(damping, code, peaks)
 
 
 def band_choice(corner, sweep, prediction, target=TARGET_HZ):
-    """The band whose peak lies nearest the target, and both modes swept
+    """The band whose peak lies nearest the target, and both modes searched
     again there near the predicted zero."""
     band = tank.choose_band(prediction.peaks, target)
     damping = tank.near_zero(corner, band, prediction.damping, sweep)
     print(f"note: band {band} peaks at {prediction.peaks[band].frequency / 1e6:.1f} MHz at code "
-          f"{prediction.code}; there zero damping at code {zero_text(damping)} over codes "
-          f"{damping.codes[0]} to {damping.codes[-1]}")
+          f"{prediction.code}; there zero damping at code {zero_text(damping)}, codes "
+          f"{', '.join(map(str, damping.codes))} swept")
     return band, damping
 
 

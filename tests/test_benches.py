@@ -1,10 +1,11 @@
 import json
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from qtank import benches, calibration as judging, ngspice, tank
+from qtank import benches, calibration as judging, measure, ngspice, tank
 from qtank.schedule import Schedule
 
 CASES = Path(__file__).parent / "cases"
@@ -59,45 +60,6 @@ def test_judged_figure_is_not_measured_after_an_invalid_calibration():
     judging.publish(0, [("gain_db", fails)])
 
 
-class FakeSweep:
-    """Damping that falls linearly through zero at the given codes."""
-
-    def __init__(self, common_zero, differential_zero):
-        self.zeros = common_zero, differential_zero
-        self.swept = []
-
-    def __call__(self, corner, band, codes, sweep):
-        codes = list(codes)
-        self.swept.append(codes)
-        common = [self.zeros[0] - code for code in codes]
-        differential = [self.zeros[1] - code for code in codes]
-        first, found_first = tank.zero_code(codes, common, "common")
-        second, found_second = tank.zero_code(codes, differential, "differential")
-        return tank.Damping(band, codes, common, differential, first, second, found_first, found_second)
-
-
-def prediction(common_zero, differential_zero, band=tank.MIDDLE_BAND):
-    codes = tank.CODES
-    return tank.Damping(band, codes, [], [], common_zero, differential_zero, True, True)
-
-
-def test_second_sweep_covers_only_the_codes_near_the_predicted_zero(monkeypatch):
-    fake = FakeSweep(18.9, 26.5)
-    monkeypatch.setattr(tank, "damping_sweep", fake)
-    damping = tank.near_zero(None, 9, prediction(18.4, 26.1), None)
-    assert fake.swept == [list(range(15, 22))]
-    assert damping.common_zero == pytest.approx(18.9)
-    assert damping.lower_zero == pytest.approx(18.9)
-
-
-def test_second_sweep_opens_to_every_code_when_the_zero_moved_out(monkeypatch):
-    fake = FakeSweep(27.5, 30.5)
-    monkeypatch.setattr(tank, "damping_sweep", fake)
-    damping = tank.near_zero(None, 8, prediction(18.4, 26.1), None)
-    assert fake.swept[-1] == tank.CODES
-    assert damping.common_zero == pytest.approx(27.5)
-
-
 class FakeProbe:
     """Net conductance of both modes as functions of the code."""
 
@@ -110,8 +72,13 @@ class FakeProbe:
         self.runs.append(codes)
         return [self.modes[0](code) for code in codes], [self.modes[1](code) for code in codes]
 
+    def sweep_of(self, band, codes):
+        codes = list(codes)
+        return tank.damping_from(band, codes, [self.modes[0](code) for code in codes],
+                                 [self.modes[1](code) for code in codes])
+
     def every_code(self):
-        return tank.damping_from(8, tank.CODES, *self(None, 8, tank.CODES, None))
+        return self.sweep_of(8, tank.CODES)
 
     @property
     def codes(self):
@@ -194,6 +161,210 @@ def test_search_fails_on_a_missing_sweep(tmp_path):
     assert runs.values["probe_runs"] == 1
 
 
+def prediction(common_zero, differential_zero, band=tank.MIDDLE_BAND):
+    return tank.Damping(band, tank.CODES, [], [], common_zero, differential_zero, True, True)
+
+
+def window_sweep(fake, band, predicted):
+    """Both modes at every code of the window around the predicted zero, and
+    at every code when the window does not hold the zero."""
+    width = tank.WINDOW_CODES + tank.WINDOW_PER_BAND * abs(band - predicted.band)
+    lowest = max(math.floor(predicted.lower_zero - width), 0)
+    highest = min(math.ceil(predicted.common_zero + width), 31)
+    damping = fake.sweep_of(band, range(lowest, highest + 1))
+    below = not damping.differential_found and damping.differential[0] <= 0
+    if (not damping.common_found or below) and (lowest, highest) != (0, 31):
+        damping = fake.sweep_of(band, tank.CODES)
+    return damping
+
+
+def near(monkeypatch, predicted, band, common, differential):
+    fake = FakeProbe(common, differential)
+    monkeypatch.setattr(tank, "probe", fake)
+    found = tank.near_zero(None, band, predicted, None)
+    return fake, found
+
+
+def same_zeros(found, whole):
+    return ((found.common_zero, found.differential_zero, found.common_found, found.differential_found)
+            == (whole.common_zero, whole.differential_zero, whole.common_found, whole.differential_found))
+
+
+@pytest.mark.parametrize("predicted, band, zeros", [
+    ((15.54, 21.74), 9, (15.31, 21.5)),
+    ((26.22, 32.0), 13, (24.13, 23.25)),
+    ((9.67, 13.94), 5, (10.09, 14.6)),
+    ((18.4, 20.1), 9, (18.9, 19.6)),
+    ((29.5, 32.0), 12, (30.2, 32.5)),
+    ((1.5, 4.0), 4, (0.7, 3.1)),
+    ((16.2, 25.0), 8, (16.0, 24.0)),
+])
+def test_window_search_finds_the_zeros_of_the_sweep_of_the_window(monkeypatch, predicted, band, zeros):
+    fake, found = near(monkeypatch, prediction(*predicted), band, bowed(zeros[0]), bowed(zeros[1]))
+    whole = window_sweep(fake, band, prediction(*predicted))
+    assert same_zeros(found, whole)
+    assert set(found.codes) <= set(whole.codes)
+    assert len(set(fake.codes)) == len(fake.codes) < len(whole.codes)
+
+
+def test_window_search_starts_at_the_predicted_zero_and_checks_the_top_of_the_window(monkeypatch, capsys):
+    fake, found = near(monkeypatch, prediction(15.54, 21.74), 9, bowed(15.31), bowed(21.5))
+    assert fake.runs == [[15, 16], [19]]
+    assert found.codes == [15, 16, 19]
+    assert found.common_zero == pytest.approx(15.31, abs=0.05)
+    assert (found.differential_zero, found.differential_found) == (20.0, False)
+    assert "do not hold" not in capsys.readouterr().out
+
+
+def test_window_search_follows_a_zero_that_moved_with_the_band(monkeypatch):
+    fake, found = near(monkeypatch, prediction(26.22, 32.0), 13, bowed(24.13), bowed(23.25))
+    assert fake.runs == [[26, 27], [23, 24, 25]]
+    assert found.differential_zero == pytest.approx(23.25, abs=0.05)
+
+
+def test_window_search_falls_back_to_every_code_when_the_zero_moved_out(monkeypatch, capsys):
+    fake, found = near(monkeypatch, prediction(18.4, 26.1), 8, bowed(27.5), bowed(30.5))
+    assert "codes 16 to 21 at band 8 do not hold the zero; searching every code" in capsys.readouterr().out
+    assert fake.runs[:3] == [[18, 19], [21], list(range(0, 29, 4))]
+    assert same_zeros(found, fake.every_code())
+    assert found.common_zero == pytest.approx(27.5, abs=0.05)
+
+
+def test_window_search_falls_back_when_the_differential_mode_is_undamped_at_the_lowest_code(monkeypatch, capsys):
+    fake, found = near(monkeypatch, prediction(18.4, 26.1), 8, bowed(18.9), bowed(12.0))
+    assert "do not hold the zero" in capsys.readouterr().out
+    assert 16 in fake.runs[1]
+    assert same_zeros(found, fake.every_code())
+    assert found.differential_zero == pytest.approx(12.0, abs=0.05)
+
+
+def test_window_of_every_code_takes_a_mode_that_never_crosses_as_beyond_it(monkeypatch, capsys):
+    fake, found = near(monkeypatch, prediction(26.0, 5.0), 15, bowed(40.0), bowed(5.3))
+    output = capsys.readouterr().out
+    assert "do not hold" not in output
+    assert (found.common_zero, found.common_found) == (32.0, False)
+    assert found.codes[-1] == 31
+    assert same_zeros(found, window_sweep(fake, 15, prediction(26.0, 5.0)))
+
+
+def test_window_search_sweeps_the_whole_window_where_the_damping_rises(monkeypatch):
+    def common(code):
+        return -1e-3 if code in (18, 20, 21) else 1e-3
+
+    fake, found = near(monkeypatch, prediction(18.4, 26.1), 8, common, bowed(30.0))
+    assert sorted(fake.codes) == list(range(16, 22))
+    assert found.common_zero == 17.5
+    assert same_zeros(found, window_sweep(fake, 8, prediction(18.4, 26.1)))
+
+
+class Runs:
+    """Sweeps that record the deck's plan and run nothing."""
+
+    def run(self, corner, name, values):
+        self.values = values
+
+
+def test_window_search_fails_on_a_missing_sweep(tmp_path):
+    corner = ngspice.Corner("tt", "tt", 1.2, 27, "", None, None, tmp_path)
+    runs = Runs()
+    with pytest.raises(ValueError, match="file not found"):
+        tank.near_zero(corner, 9, prediction(15.54, 21.74), runs)
+    assert (runs.values["band_first"], runs.values["code_first"], runs.values["code_last"]) == (9, 15, 16)
+    assert runs.values["probe_runs"] == 1
+
+
+class FakeBands:
+    """Band peaks at one code, from a function of the band code."""
+
+    def __init__(self, frequency):
+        self.frequency = frequency
+        self.runs = []
+
+    def __call__(self, corner, code, sweep, bands=tank.BANDS):
+        bands = list(bands)
+        self.runs.append(bands)
+        return [measure.Resonance(self.frequency(band), 0.0) for band in bands]
+
+    def every_band(self):
+        return {band: measure.Resonance(self.frequency(band), 0.0) for band in tank.BANDS}
+
+
+def tuning(lowest, step=14e6, rise=0.17e6):
+    return lambda band: lowest + step * band + rise * band ** 2
+
+
+def band_search(monkeypatch, frequency, targets):
+    fake = FakeBands(frequency)
+    monkeypatch.setattr(tank, "band_sweep", fake)
+    return fake, tank.band_search(None, 13, None, targets)
+
+
+@pytest.mark.parametrize("lowest", [2240.7e6, 2288.5e6, 2351.7e6])
+@pytest.mark.parametrize("target", [2.2e9, 2.3e9, 2.35e9, 2.4e9, 2.4035e9, 2.45e9, 2.5e9, 2.7e9])
+def test_band_search_chooses_the_band_of_the_sweep_of_every_band(monkeypatch, lowest, target):
+    fake, peaks = band_search(monkeypatch, tuning(lowest), (target,))
+    assert tank.choose_band(peaks, target) == tank.choose_band(fake.every_band(), target)
+    assert fake.runs[0] == [8, 9]
+    assert len(fake.runs) <= 3
+    assert len(sum(fake.runs, [])) <= 5
+
+
+def test_band_search_follows_the_line_through_the_first_two_bands(monkeypatch):
+    fake, peaks = band_search(monkeypatch, tuning(2288.5e6), (2.4e9,))
+    assert fake.runs == [[8, 9], [7]]
+    assert tank.choose_band(peaks) == 7
+
+
+def test_band_search_stops_at_an_end_band_past_the_target(monkeypatch):
+    fake, peaks = band_search(monkeypatch, tuning(2450e6), (2.4e9,))
+    assert fake.runs == [[8, 9], [0]]
+    assert tank.choose_band(peaks) == 0
+    fake, peaks = band_search(monkeypatch, tuning(2100e6), (2.4e9,))
+    assert fake.runs == [[8, 9], [15]]
+    assert tank.choose_band(peaks) == 15
+
+
+def test_band_search_serves_both_band_edges(monkeypatch):
+    targets = (2.3e9, 2.5e9)
+    fake, peaks = band_search(monkeypatch, tuning(2288.5e6), targets)
+    assert fake.runs[0] == [8, 9]
+    assert len(sum(fake.runs, [])) <= 8
+    whole = fake.every_band()
+    assert [tank.choose_band(peaks, target) for target in targets] == [
+        tank.choose_band(whole, target) for target in targets]
+
+
+def test_band_search_sweeps_every_band_when_the_peaks_do_not_rise(monkeypatch, capsys):
+    def frequency(band):
+        return 2.6e9 if band == 0 else tuning(2288.5e6)(band)
+
+    fake, peaks = band_search(monkeypatch, frequency, (2.3e9,))
+    assert "do not rise with the band; sweeping every band" in capsys.readouterr().out
+    assert sorted(peaks) == tank.BANDS
+    assert fake.runs[-2:] == [list(range(3, 8)), list(range(10, 16))]
+    assert tank.choose_band(peaks, 2.3e9) == tank.choose_band(fake.every_band(), 2.3e9)
+
+
+def test_band_search_fails_on_a_missing_sweep(tmp_path):
+    corner = ngspice.Corner("tt", "tt", 1.2, 27, "", None, None, tmp_path)
+    runs = Runs()
+    with pytest.raises(ValueError, match="file not found"):
+        tank.band_search(corner, 13, runs)
+    assert (runs.values["band_first"], runs.values["band_last"], runs.values["code_first"]) == (8, 9, 13)
+    assert (runs.values["gain_runs"], runs.values["probe_runs"]) == (1, 0)
+
+
+@pytest.mark.parametrize("every_band, runs", [(True, [tank.BANDS]), (False, [[8, 9], [7]])])
+def test_prediction_sweeps_every_band_only_when_asked(monkeypatch, every_band, runs):
+    fake = FakeBands(tuning(2288.5e6))
+    monkeypatch.setattr(tank, "band_sweep", fake)
+    monkeypatch.setattr(tank, "damping_search",
+                        lambda corner, band, sweep: tank.Damping(8, [15, 16], [1, -1], [1, 1], 15.5, 32.0, True, False))
+    predicted = judging.predict(None, None, every_band=every_band)
+    assert fake.runs == runs
+    assert predicted.code == 13
+
+
 def test_operating_code_is_the_lowest_oscillating_code_less_the_margin():
     damping = tank.Damping(9, [], [], [], 18.4, 26.1, True, True)
     assert tank.operating_code(damping, margin=5) == 14
@@ -215,7 +386,7 @@ def test_every_transient_bench_sets_only_parameters_of_the_deck(monkeypatch, ben
 
     damping = tank.Damping(10, list(range(15, 23)), [], [], 17.4, 23.0, True, False)
     monkeypatch.setattr(ngspice, "run_deck", run_deck)
-    monkeypatch.setattr(benches, "predict", lambda corner, sweep: None)
+    monkeypatch.setattr(benches, "predict", lambda corner, sweep, **options: None)
     monkeypatch.setattr(benches, "band_choice", lambda corner, sweep, prediction, target=None: (10, damping))
     with pytest.raises(Stop):
         benches.BENCHES[bench](None)
