@@ -140,3 +140,119 @@ Each was run by hand with ``ngspice -b`` on the deck of commit 7dc9424
   name and, when the deck holds the control block, runs that block again.
   It would need a second deck without control, beside the one that signoff
   runs, so it was not used.
+
+Band search at the predicted code
+---------------------------------
+
+The band choice needs only the peaks of the two adjacent bands that enclose
+the target, because the peak rises with the band code (the band bench
+checks this at all 16 bands). Bands 8 and 9 are swept first, in one run of
+the AC deck at the code predicted from band 8. Next come the two bands
+around the target on the line through two swept peaks, either the two that
+enclose the target or, when every swept peak lies on one side of it, the two
+nearest it. An estimate past band 0 or band 15 takes that end band. This
+repeats until adjacent bands enclose the target or an end band lies past it.
+The band nearest the target among those swept is then the band of a sweep
+of every band. Where the swept peaks do not rise with the band code, every
+band is swept. The band_edges bench searches for its two targets (2.3 and
+2.5 GHz) together, and the band bench still sweeps all 16 bands in one run.
+
+A gain run costs about 0.7 s of CPU and a start of the deck about 0.5 s.
+These figures come from the AC deck run by hand at tt (2026-12-25) with no
+run (0.50 s), one band (1.14 s) and all 16 bands (11.70 s). The operating
+point sets the cost, not the sweep, because 16 bands of 51 points instead of
+501 still took 10.06 s.
+
+Zero search at the chosen band
+------------------------------
+
+The window of codes at the chosen band is the same as before, but it is now
+searched, not swept at every code. The first run holds the two codes around
+the common zero predicted at band 8, held inside the window. For each mode
+the next codes are the two around its zero on the line through two swept
+codes, either the two that enclose the zero or, when the mode is damped or
+undamped at every swept code, the two nearest it. An estimate past the
+window takes the window's end. A mode is done when its zero lies between
+adjacent codes, when it is damped at the highest code of the window, or when
+it is undamped at the lowest. Its zero then comes from the same two codes as
+in the sweep of the window, and a mode that does not cross is taken one code
+past the same end. Where a mode's damping rises between two swept codes,
+every code of the window is swept, so that the first crossing is the one
+that the sweep of the window gives. The fallback keeps its two cases (the
+window does not hold the common zero, or the differential mode is undamped at
+the lowest code of the window), but it now searches every code of the
+chosen band in the way band 8 is searched, instead of sweeping them all.
+
+The dac bench fits sigma_per_code_per_us over the codes that were swept, so
+the fit now spans three to five codes of the window, most of them next to
+the common zero, where it spanned the whole window. No row judges this
+figure and the datasheet does not read it. It fell by 4.1% at tt, 7.3% at
+ff_cold and 6.3% at ff_hot, and it did not move at ss_hot and ss_cold, where
+the whole window was swept.
+
+At ss_hot and ss_cold the damping of one mode rises at code 24, so the
+search swept every code of the window there. The reading at that code is
+taken from the other mode's resonance, which is almost undamped at code 24
+and leaks into v(outp). At ss_hot (band 13) the common mode is +0.036 mS
+there, with 22.9 kohm at 2464 MHz, and the differential reading of -7.72 mS
+at 2466 MHz lies between +2.57 mS at code 23 and +2.02 mS at code 25. At
+ss_cold (band 14) the common reading of +3.33 mS follows -1.90 mS at code 23
+while the differential mode is +0.015 mS. At ss_hot this reading gives the
+differential zero 23.25, which is the lower zero and sets the operating code
+21. Without it the differential mode would stay damped up to code 31 and the
+operating code would be 22. The search keeps the reading, as the sweep of the
+window did. Read from the AC files of the runs before on the mode's own
+voltage, half of v(outp) - v(outn) for the differential probe and the mean
+of v(outp) and v(outn) for the common probe, the two readings at code 24
+are +2.34 mS and -2.20 mS, in line with their neighbours. The other readings
+of the window then move by up to 3%, so the zeros would move as well, and
+the reading was not changed here.
+
+The runs are ``signoff sim signoff/qtank.toml dac --corner X --samples 0
+-j 1``, before on commit d78a69f and after on commit c47fd96, both on
+2026-12-25. Band, threshold_code, differential_zero_code and operating_code
+were the same at every corner. The AC runs and starts are counted from the
+files of each run. The CPU figures are the bench's own.
+
+=======  ====  ==============  ======================  ==============
+Corner   Band  threshold_code  differential_zero_code  operating_code
+=======  ====  ==============  ======================  ==============
+tt       9     15.3121         not in the window       13
+ss_hot   13    24.1304         23.25                   21
+ff_cold  5     10.0878         not in the window       8
+ss_cold  14    16.7873         not in the window       14
+ff_hot   5     14.7101         not in the window       12
+=======  ====  ==============  ======================  ==============
+
+=======  =======  =======  ======  ======  ========  ========  ======  ======
+Corner   AC runs  AC runs  Starts  Starts  ac_cpu_s  ac_cpu_s  cpu_s   cpu_s
+         before   after    before  after   before    after     before  after
+=======  =======  =======  ======  ======  ========  ========  ======  ======
+tt       52       31       5       7       39.47     29.72     40.27   30.51
+ss_hot   64       52       5       10      50.73     43.23     51.59   44.02
+ff_cold  60       40       6       9       39.89     28.88     40.64   29.69
+ss_cold  64       52       5       10      53.36     46.96     54.19   47.79
+ff_hot   58       36       6       9       39.39     27.12     40.26   28.06
+=======  =======  =======  ======  ======  ========  ========  ======  ======
+
+=======  ==========================  ==========================
+Corner   sigma_per_code_per_us       sigma_per_code_per_us
+         before                      after
+=======  ==========================  ==========================
+tt       4.14547e-10                 3.97578e-10
+ss_hot   2.66812e-10                 2.66812e-10
+ff_cold  5.89406e-10                 5.46451e-10
+ss_cold  1.09082e-10                 1.09082e-10
+ff_hot   5.13675e-10                 4.81137e-10
+=======  ==========================  ==========================
+
+The band bench (``signoff sim signoff/qtank.toml band --corner tt --samples
+0 -j 1``, on the same two commits and day) printed the same peak for every
+band, with step_mhz 17.724, lowest_mhz 2262.3 and highest_mhz 2494.0 both
+times. Its ac_cpu_s was 33.52 before and 31.3 after, for the same runs.
+
+The band search for the two targets of the band_edges bench was replayed on
+the peaks that the dac runs before had swept at all 16 bands. It chose the
+same bands as a sweep of every band at all five corners (3 and 15 at tt, 6
+and 15 at ss_hot, 0 and 11 at ff_cold and ff_hot, 7 and 15 at ss_cold) from
+five or six bands. The band_edges bench itself was not run.
