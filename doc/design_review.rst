@@ -167,7 +167,7 @@ README.
      - The zero-damping codes that validity and dac.threshold_code use came
        from band 8, while the IP calibrates at the band chosen afterwards.
      - high
-     - Both modes are swept again at the chosen band, over the codes near
+     - Both modes are searched again at the chosen band, over the codes near
        the predicted zero, and that sweep gives validity, the operating
        code and the printed threshold code (note: bench decks).
      - Before: at ss_cold the trial code 23 was judged against 25.2 from

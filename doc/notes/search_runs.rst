@@ -21,9 +21,8 @@ run. The zero is interpolated between the same two adjacent codes as in a
 sweep of every code, so it is the same number as long as the damping falls
 steadily with the code, which it does at every corner below.
 
-The sweep at the chosen band is unchanged. Its window, its fallback to every
-code and the slope sigma_per_code_per_us that the dac bench fits over it
-therefore stay as they were.
+In this first step the sweep at the chosen band was left as it was. The
+band search and the zero search at the chosen band below replaced it later.
 
 Each code costs about 1.4 s of CPU for its two AC runs (common and
 differential probe) and each start of the deck about 0.5 s, from the AC
