@@ -10,6 +10,8 @@ qtank with its calibration logic, from power-up through calibration, idle, burst
 
 * power-up and schedule
 .param ramp = 100n
+* 1 starts from the operating point with the supply, iref and band pins up, 0 ramps them from zero
+.param powered = 0
 .param start_wait = 500n
 .param clock_hz = 20meg
 .param band = 10
@@ -50,7 +52,7 @@ qtank with its calibration logic, from power-up through calibration, idle, burst
 .param start_at = {ramp + start_wait}
 
 * supply through the package, with the logic's ripple at the pin
-vsup vramp 0 dc 0 pwl(0 0 {ramp} {vdd})
+vsup vramp 0 dc {powered * vdd} pwl(0 {powered * vdd} {ramp} {vdd})
 vtone vsrc vramp dc 0 sin(0 {tone_vpp/2} {tone_hz})
 rsup vsrc vs1 0.5
 lsup vs1 vddpin 1n
@@ -58,7 +60,7 @@ iload vddpin 0 pulse(0 4m 0 0.1n 0.1n 1n 20n)
 vamm vddpin vdd 0
 
 * reference current
-iref 0 irefpin dc 0 pwl(0 0 {ramp} 50u)
+iref 0 irefpin dc {powered * 50u} pwl(0 {powered * 50u} {ramp} 50u)
 rir irefpin 0 1meg
 cir irefpin 0 1p
 
@@ -83,11 +85,11 @@ rclk clksrc clk 200
 vstart startsrc 0 pulse(0 {vdd} {start_at} 0.3n 0.3n 1 2)
 rstart startsrc start 200
 
-* band pins, ramped with the supply
-vband0 band0src 0 dc 0 pwl(0 0 {ramp} {vdd * (floor(band/1) - 2*floor(band/2))})
-vband1 band1src 0 dc 0 pwl(0 0 {ramp} {vdd * (floor(band/2) - 2*floor(band/4))})
-vband2 band2src 0 dc 0 pwl(0 0 {ramp} {vdd * (floor(band/4) - 2*floor(band/8))})
-vband3 band3src 0 dc 0 pwl(0 0 {ramp} {vdd * (floor(band/8) - 2*floor(band/16))})
+* band pins, ramped with the supply unless powered
+vband0 band0src 0 dc {powered * vdd * (floor(band/1) - 2*floor(band/2))} pwl(0 {powered * vdd * (floor(band/1) - 2*floor(band/2))} {ramp} {vdd * (floor(band/1) - 2*floor(band/2))})
+vband1 band1src 0 dc {powered * vdd * (floor(band/2) - 2*floor(band/4))} pwl(0 {powered * vdd * (floor(band/2) - 2*floor(band/4))} {ramp} {vdd * (floor(band/2) - 2*floor(band/4))})
+vband2 band2src 0 dc {powered * vdd * (floor(band/4) - 2*floor(band/8))} pwl(0 {powered * vdd * (floor(band/4) - 2*floor(band/8))} {ramp} {vdd * (floor(band/4) - 2*floor(band/8))})
+vband3 band3src 0 dc {powered * vdd * (floor(band/8) - 2*floor(band/16))} pwl(0 {powered * vdd * (floor(band/8) - 2*floor(band/16))} {ramp} {vdd * (floor(band/8) - 2*floor(band/16))})
 rband0 band0src band0 200
 rband1 band1src band1 200
 rband2 band2src band2 200

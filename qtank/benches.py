@@ -127,7 +127,9 @@ def calibrated(corner):
     sweep = tank.Sweep()
     prediction = predict(corner, sweep)
     band, damping = band_choice(corner, sweep, prediction)
-    schedule = Schedule()
+    # Mismatch samples are judged on their ring-down alone, so they start
+    # powered; the corners keep the hardest start.
+    schedule = Schedule(powered=bool(corner.seed))
     run = calibrate_and_judge(corner, band, damping, schedule, sweep, burst_emf=BURST_EMF_V)
     t, table, calibration, peak = run.t, run.table, run.calibration, run.peak
     final = run.final
@@ -185,7 +187,7 @@ def supply_tone(corner):
     chosen, damping = band_choice(corner, sweep, prediction)
     window = 400e-9
     settle = 100e-9
-    schedule = Schedule(tail=settle + window)
+    schedule = Schedule(tail=settle + window, powered=True)
     run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, tone_vpp=20e-3,
                               burst_emf=available_dbm_to_emf(-40), burst_off=schedule.stop, **SPECTRAL_STEP)
     start = schedule.idle_end + settle
@@ -205,7 +207,7 @@ def band_edges(corner):
     cpu = 0.0
     for target, label in ((2.3e9, "gain_2g3_db"), (2.5e9, "gain_2g5_db")):
         chosen, damping = band_choice(corner, sweep, prediction, target)
-        schedule = Schedule(tail=0.0)
+        schedule = Schedule(tail=0.0, powered=True)
         run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, name=f"transient_{label}",
                                   burst_emf=0)
         cpu += run.transient_cpu
@@ -226,7 +228,7 @@ def two_tone(corner):
     levels = TWO_TONE_LEVELS_DBM
     tones = [2.395e9, 2.405e9]
     products = [2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]
-    schedule = Schedule(tail=len(levels) * (settle + window))
+    schedule = Schedule(tail=len(levels) * (settle + window), powered=True)
     start = schedule.idle_end
     run = calibrate_and_judge(
         corner, chosen, damping, schedule, sweep, burst_emf=0,

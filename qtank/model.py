@@ -347,7 +347,7 @@ def bench(corner):
     sweep = tank.Sweep()
     prediction = calibration.predict(corner, sweep)
     band, damping = calibration.band_choice(corner, sweep, prediction)
-    run = calibration.calibrate_and_judge(corner, band, damping, Schedule(tail=0.0), sweep, burst_emf=0)
+    run = calibration.calibrate_and_judge(corner, band, damping, Schedule(tail=0.0, powered=True), sweep, burst_emf=0)
     code = max(run.calibration.code, 0)
     calibration.figure("valid", run.valid)
     calibration.figure("code", code)

@@ -8,7 +8,10 @@ BAND_BITS = 4
 
 class Schedule:
     """Times of one calibrated transient run, in seconds. The supply and iref
-    ramp from zero, and start rises the shortest allowed wait after them."""
+    ramp from zero, and start rises the shortest allowed wait after them.
+    A powered run starts from the operating point with the supply and iref
+    long settled, as for a calibration requested after power-up, and start
+    rises two clocks after the clock starts."""
 
     ramp = 100e-9
     start_wait = 500e-9
@@ -17,7 +20,11 @@ class Schedule:
     burst = 20e-9
     ringdown = 350e-9
 
-    def __init__(self, tail=None):
+    def __init__(self, tail=None, powered=False):
+        self.powered = powered
+        if powered:
+            self.ramp = 10e-9
+            self.start_wait = 2 / CLOCK_HZ
         self.period = 1 / CLOCK_HZ
         self.first_edge = self.ramp + self.period / 2
         self.start = self.ramp + self.start_wait
@@ -31,6 +38,7 @@ class Schedule:
         stands at the input from power-up until done."""
         return {
             "ramp": self.ramp,
+            "powered": int(self.powered),
             "start_wait": self.start_wait,
             "clock_hz": CLOCK_HZ,
             "stop": self.stop,

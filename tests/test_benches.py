@@ -1,4 +1,5 @@
 import json
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -205,8 +206,10 @@ class Stop(Exception):
     pass
 
 
-@pytest.mark.parametrize("bench", ["calibrated", "supply_tone", "band_edges", "two_tone"])
-def test_every_transient_bench_sets_only_parameters_of_the_deck(monkeypatch, bench):
+@pytest.mark.parametrize("bench, seed, powered", [
+    ("calibrated", "", 0), ("calibrated", "2", 1), ("supply_tone", "", 1), ("band_edges", "", 1),
+    ("two_tone", "", 1)])
+def test_every_transient_bench_sets_only_parameters_of_the_deck(monkeypatch, bench, seed, powered):
     filled = []
 
     def run_deck(template, corner, name, values):
@@ -218,8 +221,9 @@ def test_every_transient_bench_sets_only_parameters_of_the_deck(monkeypatch, ben
     monkeypatch.setattr(benches, "predict", lambda corner, sweep: None)
     monkeypatch.setattr(benches, "band_choice", lambda corner, sweep, prediction, target=None: (10, damping))
     with pytest.raises(Stop):
-        benches.BENCHES[bench](None)
+        benches.BENCHES[bench](SimpleNamespace(seed=seed))
     assert ".param band = 10" in filled[0]
+    assert f".param powered = {powered}" in filled[0]
 
 
 def test_idle_offset_is_the_mean_before_the_burst():
