@@ -25,7 +25,9 @@ op
 let current_p_ma = i(Vop) * 1e3
 let current_n_ma = i(Von) * 1e3
 print current_p_ma current_n_ma
-ac lin 1 10meg 10meg
+* at the carrier: the tail halves meet only through the tail cap, so at low
+* frequency the pair is degenerated and carries no differential current
+ac lin 1 2.4g 2.4g
 let gm_ms = abs(i(Vop)) / 0.5 * 1e3
 print gm_ms
 .endc

@@ -40,3 +40,13 @@ proc label_port {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
 }
+
+# a mim cap of side by side um, drawn about its origin
+proc device_cap {side} {
+    load scratch -force
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim scratch_device w $side l $side
+    set cell [instance list celldef scratch_device]
+    delete
+    return $cell
+}

@@ -38,6 +38,16 @@ def device(line):
     return name, [drain, gate, source, bulk], model, parameters
 
 
+def is_transistor(line):
+    """True for an instance with four nodes and a model before its parameters,
+    false for one with two nodes (cap_cmim), which is kept as it is."""
+    words = line.split()
+    positional = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if positional not in (4, 6):
+        raise NetlistError(f"neither a transistor nor a two-terminal device: {line!r}")
+    return positional == 6
+
+
 def schematic_names(lines):
     """Instance names of a schematic's transistors, keyed as merge() groups
     them, so that merged devices keep the names that benches probe."""
@@ -46,7 +56,7 @@ def schematic_names(lines):
         stripped = line.strip()
         if not stripped or stripped.startswith("*") or stripped.startswith("."):
             continue
-        if stripped[0].lower() in "xm":
+        if stripped[0].lower() in "xm" and is_transistor(stripped.split("$")[0]):
             name, nodes, model, parameters = device(stripped.split("$")[0])
             drain, gate, source, bulk = nodes
             key = (model, gate, bulk, value(parameters["l"]), frozenset((drain, source)))
@@ -81,7 +91,7 @@ def merge(lines, names=None):
             continue
         if not stripped or stripped.startswith("*"):
             continue
-        if lowered.startswith("x") or lowered.startswith("m"):
+        if (lowered.startswith("x") or lowered.startswith("m")) and is_transistor(stripped):
             name, nodes, model, parameters = device(stripped)
             drain, gate, source, bulk = nodes
             if len(set(nodes)) == 1:

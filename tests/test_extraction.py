@@ -87,3 +87,23 @@ def test_merged_devices_keep_the_schematic_names():
         "X1 d g s b sg13_lv_nmos w=4u l=0.13u",
         "X2 d g2 s b sg13_lv_nmos w=4u l=0.13u"), names)
     assert sorted(line.split()[0] for line in merged) == ["X1", "XMP"]
+
+
+def test_mim_caps_are_kept_apart_from_the_transistors():
+    merged, others = devices(netlist(
+        "X0 d g s b sg13_lv_nmos w=4u l=0.13u",
+        "X1 d s cap_cmim l=30u w=30u",
+        "X2 s d cap_cmim l=30u w=30u"))
+    assert len(merged) == 1
+    assert others == ["X1 d s cap_cmim l=30u w=30u", "X2 s d cap_cmim l=30u w=30u"]
+
+
+def test_schematic_caps_name_nothing():
+    names = extraction.schematic_names(["XM1 d g s b sg13_lv_nmos w=4u l=0.13u",
+                                        "XC1 d s cap_cmim w=30u l=30u m=4"])
+    assert list(names.values()) == ["XM1"]
+
+
+def test_device_with_three_nodes_fails():
+    with pytest.raises(extraction.NetlistError):
+        devices(netlist("X0 d g s sg13_lv_nmos w=4u l=0.13u"))
