@@ -105,3 +105,8 @@ The width stays 160 um, and the gate voltage per nm is that of one device at
 0.25 um. The gain falls by 0.62 dB at 0.25 um, while the calibrated gain at
 ff_hot seed 1 cleared the 12 dB row by 0.72 dB in the CI run of commit
 e4e6d33.
+
+The input pair now has a split tail instead, and keeps its 0.13 um devices
+(note: Split tail of the input pair). Each device's current is set by its
+own 0.5 um tail source, and over the same 30 seeds the offset has a
+standard deviation of 0.043 mV and reaches 0.099 mV.
