@@ -21,6 +21,12 @@ qtank with its calibration logic, from power-up through calibration, idle, burst
 .param current_tolerance = 1e-10
 .param voltage_tolerance = 1e-5
 
+* tighter tolerances from spectral_from on (0: never), for spectral windows
+.param spectral_from = 0
+.param spectral_tolerance = 1e-4
+.param spectral_current_tolerance = 1e-12
+.param spectral_voltage_tolerance = 1e-6
+
 * supply tone
 .param tone_vpp = 0
 .param tone_hz = 10meg
@@ -107,11 +113,15 @@ xdut inp inn outp outn vdd 0 irefpin clk start band0 band1 band2 band3 code0 cod
 * would, and so leaves the oscillation threshold where the AC sweep puts it.
 .options method=trap klu
 
-.csparam stop = {stop}
-.csparam max_step = {max_step}
 .csparam tolerance = {tolerance}
 .csparam current_tolerance = {current_tolerance}
 .csparam voltage_tolerance = {voltage_tolerance}
+.csparam spectral_from = {spectral_from}
+.csparam spectral_tolerance = {spectral_tolerance}
+.csparam spectral_current_tolerance = {spectral_current_tolerance}
+.csparam spectral_voltage_tolerance = {spectral_voltage_tolerance}
+
+.tran 5p {stop} 0 {max_step}
 
 .control
 * these replace the corner header's tolerances for this transient alone
@@ -120,7 +130,19 @@ save v(outp) v(outn) v(vdd) i(vamm) v(done) v(code0) v(code1) v(code2) v(code3) 
 + v(xdut.quench) v(xdut.kick) v(xdut.strobe) v(xdut.osc)
 + v(xdut.lc0) v(xdut.lc1) v(xdut.lc2) v(xdut.lc3) v(xdut.lc4)
 + v(xdut.xana.xdet.gain_bias) v(xdut.xana.dacref) v(xdut.xana.nbias)
-tran 5p $&stop 0 $&max_step
+
+* The run starts with run, not tran, because a run started by tran keeps the
+* options that it began with when it resumes. The step limit stays that of
+* the .tran line.
+if spectral_from > 0
+  stop when time = $&spectral_from
+end
+run
+if spectral_from > 0
+  rusage accept rejected
+  option reltol=$&spectral_tolerance abstol=$&spectral_current_tolerance vntol=$&spectral_voltage_tolerance
+  resume
+end
 rusage totiter traniter tranpoints accept rejected time
 wrdata transient.txt v(outp) v(outn) v(vdd) i(vamm) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.quench) v(xdut.kick) v(xdut.strobe) v(xdut.osc)

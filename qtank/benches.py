@@ -140,7 +140,7 @@ def supply_tone(corner):
     settle = 100e-9
     schedule = Schedule(tail=settle + window)
     run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, tone_vpp=20e-3,
-                              burst_emf=available_dbm_to_emf(-40), burst_off=schedule.stop, **SPECTRAL_STEP)
+                              burst_emf=available_dbm_to_emf(-40), burst_off=schedule.stop)
     start = schedule.idle_end + settle
     output = run.table["v(outp)"] - run.table["v(outn)"]
     figure("valid", run.valid)

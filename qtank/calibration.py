@@ -195,12 +195,30 @@ def transient(corner, band, schedule, name="transient", **values):
     parameters.update(band=band, carrier_emf=available_dbm_to_emf(CARRIER_DBM))
     parameters.update(values)
     log, cpu = ngspice.run_deck("calibrated.sp", corner, name, parameters)
-    steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
-    rejected = re.search(r"Rejected timepoints\s*=\s*(\d+)", log)
-    print(f"note: {name} took {cpu:.0f} s of cpu, {steps.group(1) if steps else '?'} steps accepted and "
-          f"{rejected.group(1) if rejected else '?'} rejected")
+    accepted = [int(count) for count in re.findall(r"Accepted timepoints\s*=\s*(\d+)", log)]
+    rejected = [int(count) for count in re.findall(r"Rejected timepoints\s*=\s*(\d+)", log)]
+    print(f"note: {name} took {cpu:.0f} s of cpu, {accepted[-1] if accepted else '?'} steps accepted and "
+          f"{rejected[-1] if rejected else '?'} rejected")
     table = read_wrdata(corner.folder / "transient.txt", TRANSIENT_VECTORS)
+    spectral_from = parameters.get("spectral_from", 0)
+    if spectral_from > 0:
+        print("note: " + spectral_steps(table["time"], spectral_from, accepted, rejected))
     return table["time"], table, cpu
+
+
+def spectral_steps(t, spectral_from, accepted, rejected):
+    """Steps taken under the spectral tolerances, from the two rusage
+    reports of the log (at the switch and at the end) and the time axis."""
+    if len(accepted) != 2 or len(rejected) != 2:
+        raise ngspice.SimulationError(
+            f"the log holds {len(accepted)} counts of accepted steps, not one at the switch to the "
+            "spectral tolerances and one at the end")
+    steps = np.diff(t[t >= spectral_from])
+    if steps.size == 0:
+        raise ngspice.SimulationError(f"the transient ends before the switch at {spectral_from:g} s")
+    return (f"from {spectral_from * 1e9:.1f} ns on, {accepted[1] - accepted[0]} steps accepted and "
+            f"{rejected[1] - rejected[0]} rejected, mean {steps.mean() * 1e12:.2f} ps, "
+            f"longest {steps.max() * 1e12:.2f} ps")
 
 
 @dataclass

@@ -124,3 +124,18 @@ def test_every_transient_bench_sets_only_parameters_of_the_deck(monkeypatch, ben
     with pytest.raises(Stop):
         benches.BENCHES[bench](None)
     assert ".param band = 10" in filled[0]
+
+
+def test_spectral_steps_are_counted_from_the_switch():
+    t = np.concatenate([np.arange(0, 100e-9, 50e-12), np.arange(100e-9, 110e-9 + 1e-15, 10e-12)])
+    note = judging.spectral_steps(t, 100e-9, [2000, 3001], [40, 95])
+    assert note == ("from 100.0 ns on, 1001 steps accepted and 55 rejected, mean 10.00 ps, "
+                    "longest 10.00 ps")
+
+
+def test_spectral_steps_need_the_count_at_the_switch():
+    t = np.arange(0, 110e-9, 10e-12)
+    with pytest.raises(ngspice.SimulationError):
+        judging.spectral_steps(t, 100e-9, [3001], [95])
+    with pytest.raises(ngspice.SimulationError):
+        judging.spectral_steps(t, 200e-9, [2000, 3001], [40, 95])
