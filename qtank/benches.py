@@ -9,16 +9,21 @@ from .calibration import (available_dbm_to_emf, band_choice, calibrate_and_judge
 from .schedule import TARGET_HZ, Schedule
 from .spice_io import read_wrdata
 
-# spectral windows keep the step control of the first cut: 20 ps, reltol 1e-4
-# and the default abstol and vntol
-SPECTRAL_STEP = {"max_step": 20e-12, "tolerance": 1e-4, "current_tolerance": 1e-12, "voltage_tolerance": 1e-6}
+# Spectral windows tighten the tolerances to reltol 1e-4 and the default
+# abstol and vntol at their start. The 50 ps step limit of the calibrated run
+# stays, and truncation error holds the steps near 10 ps there (note: step
+# control of the supply-tone bench).
+SPECTRAL_STEP = {"spectral_tolerance": 1e-4, "spectral_current_tolerance": 1e-12,
+                 "spectral_voltage_tolerance": 1e-6}
 
-# two-tone levels, available power of each tone; empty bins between the
-# third-order products read the transient's numerical floor. At -35 dBm the
-# fundamental already rises only 0.90 dB/dB and IM3 2.43 dB/dB (note: the
-# two-tone levels)
+# two-tone levels, available power of each tone. At -35 dBm the fundamental
+# already rises only 0.90 dB/dB and IM3 2.43 dB/dB (note: the two-tone levels)
 TWO_TONE_LEVELS_DBM = [-45.0, -40.0]
-TWO_TONE_EMPTY_HZ = [2.3875e9, 2.3925e9, 2.4075e9, 2.4125e9]
+
+# Empty bins read the transient's numerical floor. Every product of the tones
+# and of the 20 MHz logic ripple lies an odd multiple of 5 MHz from 2.4 GHz,
+# so bins at even multiples stay empty.
+TWO_TONE_EMPTY_HZ = [2.38e9, 2.39e9, 2.41e9, 2.42e9]
 BURST_EMF_V = 5e-3
 
 DRAWN_CELLS = ["qtank_input_pair", "qtank_gm_pair"]
@@ -139,9 +144,10 @@ def supply_tone(corner):
     window = 400e-9
     settle = 100e-9
     schedule = Schedule(tail=settle + window)
-    run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, tone_vpp=20e-3,
-                              burst_emf=available_dbm_to_emf(-40), burst_off=schedule.stop)
     start = schedule.idle_end + settle
+    run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, tone_vpp=20e-3,
+                              burst_emf=available_dbm_to_emf(-40), burst_off=schedule.stop,
+                              spectral_from=start, **SPECTRAL_STEP)
     output = run.table["v(outp)"] - run.table["v(outn)"]
     figure("valid", run.valid)
     figure("code", run.calibration.code)
@@ -174,7 +180,8 @@ def two_tone(corner):
     sweep = tank.Sweep()
     prediction = predict(corner, sweep)
     chosen, damping = band_choice(corner, sweep, prediction)
-    window = 400e-9
+    # two periods of the tone spacing and four of the clock, in 5 MHz bins
+    window = 200e-9
     settle = 100e-9
     levels = TWO_TONE_LEVELS_DBM
     tones = [2.395e9, 2.405e9]
@@ -185,7 +192,7 @@ def two_tone(corner):
         corner, chosen, damping, schedule, sweep, burst_emf=0,
         pair_first_emf=available_dbm_to_emf(levels[0]), pair_second_emf=available_dbm_to_emf(levels[1]),
         pair_low_hz=tones[0], pair_high_hz=tones[1], pair_on=start, pair_step=start + settle + window,
-        pair_off=schedule.stop, **SPECTRAL_STEP)
+        pair_off=schedule.stop, spectral_from=start + settle, **SPECTRAL_STEP)
     output = run.table["v(outp)"] - run.table["v(outn)"]
 
     fundamental, intermod, floor = [], [], []
