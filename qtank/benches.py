@@ -9,12 +9,14 @@ from .calibration import (available_dbm_to_emf, band_choice, calibrate_and_judge
 from .schedule import TARGET_HZ, Schedule
 from .spice_io import read_wrdata
 
-# Spectral windows tighten the tolerances to reltol 1e-4 and the default
-# abstol and vntol at their start. The 50 ps step limit of the calibrated run
-# stays, and truncation error holds the steps near 10 ps there (note: step
-# control of the supply-tone bench).
+# Spectral windows run under reltol 1e-4 and the default abstol and vntol,
+# which the deck switches in 20 ns ahead of the window. The calibrated step
+# control before the switch detunes the tanks, and they take about 10 ns to
+# settle after it. The 50 ps step limit stays, and truncation error holds the
+# steps below 19 ps in the window (note: step control of the supply-tone bench).
 SPECTRAL_STEP = {"spectral_tolerance": 1e-4, "spectral_current_tolerance": 1e-12,
                  "spectral_voltage_tolerance": 1e-6}
+SPECTRAL_LEAD = 20e-9
 
 # two-tone levels, available power of each tone. At -35 dBm the fundamental
 # already rises only 0.90 dB/dB and IM3 2.43 dB/dB (note: the two-tone levels)
@@ -147,7 +149,7 @@ def supply_tone(corner):
     start = schedule.idle_end + settle
     run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, tone_vpp=20e-3,
                               burst_emf=available_dbm_to_emf(-40), burst_off=schedule.stop,
-                              spectral_from=start, **SPECTRAL_STEP)
+                              spectral_from=start - SPECTRAL_LEAD, **SPECTRAL_STEP)
     output = run.table["v(outp)"] - run.table["v(outn)"]
     figure("valid", run.valid)
     figure("code", run.calibration.code)
@@ -192,7 +194,8 @@ def two_tone(corner):
         corner, chosen, damping, schedule, sweep, burst_emf=0,
         pair_first_emf=available_dbm_to_emf(levels[0]), pair_second_emf=available_dbm_to_emf(levels[1]),
         pair_low_hz=tones[0], pair_high_hz=tones[1], pair_on=start, pair_step=start + settle + window,
-        pair_off=schedule.stop, spectral_from=start + settle, **SPECTRAL_STEP)
+        pair_off=schedule.stop, spectral_from=start + settle - SPECTRAL_LEAD,
+        **SPECTRAL_STEP)
     output = run.table["v(outp)"] - run.table["v(outn)"]
 
     fundamental, intermod, floor = [], [], []
