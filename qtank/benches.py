@@ -143,7 +143,8 @@ def supply_tone(corner):
     sweep = tank.Sweep()
     prediction = predict(corner, sweep)
     chosen, damping = band_choice(corner, sweep, prediction)
-    window = 400e-9
+    # one period of the supply tone and two of the clock
+    window = 100e-9
     settle = 100e-9
     schedule = Schedule(tail=settle + window)
     start = schedule.idle_end + settle
