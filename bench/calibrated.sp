@@ -107,6 +107,20 @@ ccode2 code2 0 10f
 ccode3 code3 0 10f
 ccode4 code4 0 10f
 
+* A paused run keeps the step limit of its .tran line, so from spectral_from
+* on two sines in quadrature, on capacitors of their own biased to 1 V, hold
+* the steps below about 20 ps by their truncation error instead.
+.if (spectral_from > 0)
+.param pace_hz = 3g
+vpace pace_bias 0 1
+ipace_sin 0 pace_sin sin(0 5m {pace_hz} {spectral_from})
+rpace_sin pace_bias pace_sin 1k
+cpace_sin pace_sin 0 1p
+ipace_cos 0 pace_cos sin(0 5m {pace_hz} {spectral_from - 0.25 / pace_hz})
+rpace_cos pace_bias pace_cos 1k
+cpace_cos pace_cos 0 1p
+.endif
+
 xdut inp inn outp outn vdd 0 irefpin clk start band0 band1 band2 band3 code0 code1 code2 code3 code4 done qtank
 
 * Trapezoidal integration adds no damping of its own to the tanks, which Gear

@@ -10,10 +10,10 @@ from .schedule import TARGET_HZ, Schedule
 from .spice_io import read_wrdata
 
 # Spectral windows run under reltol 1e-4 and the default abstol and vntol,
-# which the deck switches in 20 ns ahead of the window. The calibrated step
-# control before the switch detunes the tanks, and they take about 10 ns to
-# settle after it. The 50 ps step limit stays, and truncation error holds the
-# steps below 19 ps in the window (note: step control of the supply-tone bench).
+# which the deck switches in 20 ns ahead of the window, and its step pacer
+# holds the steps below about 20 ps from there on. The calibrated step control
+# before the switch detunes the tanks, and they take about 10 ns to settle
+# after it (note: step control of the supply-tone bench).
 SPECTRAL_STEP = {"spectral_tolerance": 1e-4, "spectral_current_tolerance": 1e-12,
                  "spectral_voltage_tolerance": 1e-6}
 SPECTRAL_LEAD = 20e-9
