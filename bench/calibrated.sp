@@ -23,6 +23,12 @@ qtank with its calibration logic, from power-up through calibration, idle, burst
 .param current_tolerance = 1e-10
 .param voltage_tolerance = 1e-5
 
+* tighter tolerances from spectral_from on (0: never), for spectral windows
+.param spectral_from = 0
+.param spectral_tolerance = 1e-4
+.param spectral_current_tolerance = 1e-12
+.param spectral_voltage_tolerance = 1e-6
+
 * supply tone
 .param tone_vpp = 0
 .param tone_hz = 10meg
@@ -103,17 +109,35 @@ ccode2 code2 0 10f
 ccode3 code3 0 10f
 ccode4 code4 0 10f
 
+* A paused run keeps the step limit of its .tran line, so from spectral_from
+* on two sines in quadrature, on capacitors of their own biased to 1 V, hold
+* the steps below about 20 ps by their truncation error instead.
+.if (spectral_from > 0)
+.param pace_hz = 3g
+vpace pace_bias 0 1
+ipace_sin 0 pace_sin sin(0 5m {pace_hz} {spectral_from})
+rpace_sin pace_bias pace_sin 1k
+cpace_sin pace_sin 0 1p
+ipace_cos 0 pace_cos sin(0 5m {pace_hz} {spectral_from - 0.25 / pace_hz})
+rpace_cos pace_bias pace_cos 1k
+cpace_cos pace_cos 0 1p
+.endif
+
 xdut inp inn outp outn vdd 0 irefpin clk start band0 band1 band2 band3 code0 code1 code2 code3 code4 done qtank
 
 * Trapezoidal integration adds no damping of its own to the tanks, which Gear
 * would, and so leaves the oscillation threshold where the AC sweep puts it.
 .options method=trap klu
 
-.csparam stop = {stop}
-.csparam max_step = {max_step}
 .csparam tolerance = {tolerance}
 .csparam current_tolerance = {current_tolerance}
 .csparam voltage_tolerance = {voltage_tolerance}
+.csparam spectral_from = {spectral_from}
+.csparam spectral_tolerance = {spectral_tolerance}
+.csparam spectral_current_tolerance = {spectral_current_tolerance}
+.csparam spectral_voltage_tolerance = {spectral_voltage_tolerance}
+
+.tran 5p {stop} 0 {max_step}
 
 .control
 * these replace the corner header's tolerances for this transient alone
@@ -122,7 +146,19 @@ save v(outp) v(outn) v(vdd) i(vamm) v(done) v(code0) v(code1) v(code2) v(code3) 
 + v(xdut.quench) v(xdut.kick) v(xdut.strobe) v(xdut.osc)
 + v(xdut.lc0) v(xdut.lc1) v(xdut.lc2) v(xdut.lc3) v(xdut.lc4)
 + v(xdut.xana.xdet.gain_bias) v(xdut.xana.dacref) v(xdut.xana.nbias)
-tran 5p $&stop 0 $&max_step
+
+* The run starts with run, not tran, because a run started by tran keeps the
+* options that it began with when it resumes. The step limit stays that of
+* the .tran line.
+if spectral_from > 0
+  stop when time = $&spectral_from
+end
+run
+if spectral_from > 0
+  rusage accept rejected
+  option reltol=$&spectral_tolerance abstol=$&spectral_current_tolerance vntol=$&spectral_voltage_tolerance
+  resume
+end
 rusage totiter traniter tranpoints accept rejected time
 wrdata transient.txt v(outp) v(outn) v(vdd) i(vamm) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.quench) v(xdut.kick) v(xdut.strobe) v(xdut.osc)
