@@ -117,10 +117,13 @@ Three further cases were found by reading the plan and the specification.
        (6 ohm, about 25 dB below the source). The gates keep their common
        bias, so the kick is still common-mode. A first try on the gates
        failed (note: a gate-side switch does not short the input).
-     - Bench cal_with_carrier (-30 dBm from time zero to done), rows
-       cal_carrier_valid, cal_carrier_gain and cal_carrier_bandwidth at tt;
-       planted fault input_short_dropped. Met at tt in the run named in the
-       README; the other corners wait with the calibrated rows.
+     - The carrier bench was folded into the calibrated bench, whose runs
+       at every corner and seed hold a -30 dBm carrier at the input from
+       time zero to done, so cal_valid, gain and bandwidth cover the case.
+       Row input_short_isolation (the gain that the short removes while
+       done is low, tank bench, every corner) guards the switch itself, and
+       the planted fault input_short_dropped fails it. Status in the run
+       named in the README.
    * - S2
      - Start may rise before the filtered biases have settled, so the
        early trials read low and the final code oscillates.
@@ -131,9 +134,10 @@ Three further cases were found by reading the plan and the specification.
        (signoff sim, bench supply_ramp, tt, 2026-12-24, a copy that still
        had the gate-side switch) also gave a valid calibration at code 14
        (note: supply ramp bench).
-     - Bench supply_ramp (supply and iref from zero over 100 ns, start
-       500 ns later), row ramp_start_valid at tt. Met at tt in the run named
-       in the README; the other corners wait with the calibrated rows.
+     - The supply-ramp bench was folded into the calibrated bench: at each
+       of the five corners supply and iref ramp from zero over 100 ns and
+       start rises 500 ns later, and cal_valid judges the result. Status in
+       the run named in the README.
    * - S3
      - No bench puts the extracted core into the calibrated gain run, so
        the gain row judges the schematic.
@@ -141,8 +145,10 @@ Three further cases were found by reading the plan and the specification.
      - The calibrated bench is to include the extracted input pair and
        transconductor netlists in place of the schematics and fail if
        either is missing, once the core is drawn.
-     - Not built yet: the gain row stands in signoff/pending until the
-       drawn core exists.
+     - Built. Every bench simulates the drawn input pair and transconductor
+       pair from their merged extractions, and row extracted_core requires
+       the calibrated bench to report both as extracted. Status in the run
+       named in the README.
 
 Third review
 ------------
@@ -255,8 +261,9 @@ README.
      - medium
      - Each layout script takes its sizes from parameters at its top that
        match the netlist, so a resize is a rerun of the script and LVS.
-     - The transconductor pair was redrawn from 320 to 160 um this way;
-       both cell configurations pass DRC and LVS.
+     - The transconductor pair was redrawn from 160 to 320 um this way, and
+       the input pair for its split tail (X1); both cell configurations
+       pass DRC and LVS in the run named in the README.
    * - U4
      - The CI-time levers counted transients only, and the extracted core
        was not costed.
@@ -345,8 +352,10 @@ to 16 and the tanks' loading by the gain stages were worked and held.
        where the search decides, section Margin). The plan's 3 codes of
        damping become 2.
      - Rows ringdown, ringdown_mismatch and the idle check of cal_valid.
-       Open: the temperature drift that the calibrated code allows, a
-       figure of the datasheet that is not written yet.
+       The drift record gives the figure (``make drift`` on commit
+       e4e6d33, in the datasheet): the first mode loses its damping after
+       a fall of 42.9 K at ss_hot, so the IP must be calibrated again
+       before the temperature falls 43 K.
    * - V4
      - At ss_hot the trial 0.01 code below the zero rang at 17.7 mV at the
        strobe against a trip of 17.34 mV. A seed that raised the trip by
@@ -364,5 +373,5 @@ to 16 and the tanks' loading by the gain stages were worked and held.
        V_DS 0.205 V at ff_hot, amplifier V_DS 0.21 V at ss_hot), which
        raises the trip there to 15.7 and 17.3 mV.
      - low
-     - None. The trip stays inside the row's 7 to 21 mV.
+     - None. The trip stays inside the row's 6.25 to 18.75 mV.
      - Row detector_trip_level at every corner.
