@@ -25,8 +25,8 @@ The check against the AC operating point before start (note: bench decks)
 averages the 100 ns before start, which a powered run also has.
 
 Runs on 2026-12-25 (``signoff sim signoff/qtank.toml BENCH --corner tt``,
-shared machine), before on commit d78a69f and after on the powered start of
-the same circuits:
+shared machine), all on the circuits of commit d78a69f, before with the
+ramp and after with the powered start:
 
 ===========================  ==========  ==========  =======================
 Run                          Steps       Steps       Trials and code
