@@ -4,7 +4,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 JOBS ?= 8
 RUN ?= build/signoff/qtank
 
-.PHONY: crossings drift datasheet
+.PHONY: crossings drift datasheet cpu
 
 # the dac, band and detector benches at every crossing of process, passives, supply and temperature;
 # outside CI, results in build/crossings/BENCH/spec/table.md
@@ -22,3 +22,9 @@ datasheet:
 	  --cell signoff/qtank_input_pair.toml=build/signoff/qtank_input_pair \
 	  --cell signoff/qtank_gm_pair.toml=build/signoff/qtank_gm_pair \
 	  --model build/model-corners --mismatch build/mismatch --drift build/drift
+
+# CPU of each bench of a signoff run in units of the reference job, whose CPU seconds on the
+# same host REFERENCE gives (the README says how to run it)
+cpu:
+	@test -n "$(REFERENCE)" || { echo "give REFERENCE=seconds of the reference job on this host"; exit 2; }
+	$(PYTHON) -m qtank.cpu $(RUN) --reference $(REFERENCE)
