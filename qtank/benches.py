@@ -236,10 +236,13 @@ def two_tone(corner):
     # two periods of the tone spacing and four of the clock, in 5 MHz bins
     window = 200e-9
     settle = 100e-9
+    # The second level's settle runs under the spectral step control, and one
+    # clock period is over 30 time constants of the tank's envelope.
+    step_settle = 50e-9
     levels = TWO_TONE_LEVELS_DBM
     tones = [2.395e9, 2.405e9]
     products = [2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]
-    schedule = Schedule(tail=len(levels) * (settle + window), powered=True)
+    schedule = Schedule(tail=settle + window + step_settle + window, powered=True)
     start = schedule.idle_end
     run = calibrate_and_judge(
         corner, chosen, damping, schedule, sweep, burst_emf=0,
@@ -251,7 +254,7 @@ def two_tone(corner):
 
     fundamental, intermod, floor = [], [], []
     for index, level in enumerate(levels):
-        begin = start + index * (settle + window) + settle
+        begin = start + settle + index * (window + step_settle)
         powers = measure.tone_powers(run.t, output, tones + products + TWO_TONE_EMPTY_HZ, 5e3,
                                      begin, begin + window)
         fundamental.append(float(np.mean(powers[:2])))

@@ -30,10 +30,11 @@ of tank swing and a code below it has decayed.
              |                   |                            |
   inp -||- M1 ------+------ outp --- L1 ====k 0.8==== L2 ... gm DAC -> pmos source (bypassed)
   inn -||- M2 ----+-|------ outn     |                |       pmos gate <-||- outp
-             |    | |                varicaps          +---- cascode drain
-        tail + kick |                (band[3:0])      vss
-                    +-> follower envelope detector -> StrongARM -> calibration logic
-                                              logic -> code[4:0], quench, kick, strobe
+   sources: |     | |                varicaps          +---- cascode drain
+   one tail half    | |                (band[3:0])      vss
+   and kick switch  | |
+   each, 11 pF      | +-> follower envelope detector -> StrongARM -> calibration logic
+   between them     |                         logic -> code[4:0], quench, kick, strobe
 ```
 
 Results
@@ -155,6 +156,7 @@ Other targets:
 | `make drift` | the temperature drift after calibration at the five corners into build/drift | no |
 | `make crossings` | the dac, band and detector benches at the 16 crossings of process, passives, supply and temperature | no |
 | `make datasheet RUN=FOLDER` | doc/datasheet.md and its plots from a signoff run folder (default build/signoff/qtank) and the records above | no |
+| `make cpu RUN=FOLDER REFERENCE=S` | the CPU of each bench of a signoff run, summed from the cpu_s that every command bench prints, in units of the reference job's S seconds on the same host | no |
 
 Required tools: ngspice 45 with XSPICE, d_cosim (ivlng) and OSDI, OpenVAF,
 Icarus Verilog, Magic, netgen and KLayout for the drawn cells, Yosys,
