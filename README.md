@@ -31,10 +31,10 @@ of tank swing and a code below it has decayed.
   inp -||- M1 ------+------ outp --- L1 ====k 0.8==== L2 ... gm DAC -> pmos source (bypassed)
   inn -||- M2 ----+-|------ outn     |                |       pmos gate <-||- outp
    sources:       | |                varicaps          +---- cascode drain
-   one tail half    | |                (band[3:0])      vss
-   and kick switch  | |
-   each, 11 pF      | +-> follower envelope detector -> StrongARM -> calibration logic
-   between them     |                         logic -> code[4:0], quench, kick, strobe
+   a tail half    | |                (band[3:0])      vss
+   and a kick     | |
+   switch each,   | +-> follower envelope detector -> StrongARM -> calibration logic
+   11 pF between  |                           logic -> code[4:0], quench, kick, strobe
 ```
 
 Results
