@@ -15,22 +15,26 @@ so either deck runs by hand in a folder that holds those links.
 The calibrated deck's parameters and the values that the calibrated bench
 gives them:
 
-=====================  ============  ==================================================
-Parameter              Calibrated    Meaning
-=====================  ============  ==================================================
-ramp                   100 ns        supply, iref and band pins rise from zero
-start_wait             500 ns        start rises this long after the ramp
-band                   chosen        band code on the pins
-carrier_emf            28.28 mV      peak differential EMF of the carrier, -30 dBm
-carrier_on, _off       0, done_by    the carrier stands from power-up to done
-burst_emf              5 mV          10 mVpp differential EMF after the idle window
-tone_vpp               0             supply tone (supply_tone: 20 mVpp at 10 MHz)
-pair_*                 0             two tones at two levels (two_tone)
-max_step               50 ps         see the note on transient step control
-tolerance              2e-3          reltol of this transient
-current_tolerance      1e-10         abstol of this transient
-voltage_tolerance      1e-5          vntol of this transient
-=====================  ============  ==================================================
+============================  ============  ==================================================
+Parameter                     Calibrated    Meaning
+============================  ============  ==================================================
+ramp                          100 ns        supply, iref and band pins rise from zero
+start_wait                    500 ns        start rises this long after the ramp
+band                          chosen        band code on the pins
+carrier_emf                   28.28 mV      peak differential EMF of the carrier, -30 dBm
+carrier_on, _off              0, done_by    the carrier stands from power-up to done
+burst_emf                     5 mV          10 mVpp differential EMF after the idle window
+tone_vpp                      0             supply tone (supply_tone: 20 mVpp at 10 MHz)
+pair_*                        0             two tones at two levels (two_tone)
+max_step                      50 ps         see the note on transient step control
+tolerance                     2e-3          reltol of this transient
+current_tolerance             1e-10         abstol of this transient
+voltage_tolerance             1e-5          vntol of this transient
+spectral_from                 0 (never)     spectral tolerances and the step pacer from here on
+spectral_tolerance            1e-4          reltol from spectral_from on
+spectral_current_tolerance    1e-12         abstol from spectral_from on
+spectral_voltage_tolerance    1e-6          vntol from spectral_from on
+============================  ============  ==================================================
 
 Every calibration starts from the hardest start that the ports allow. The
 supply and iref ramp from zero over 100 ns, start rises 500 ns after they
@@ -41,8 +45,9 @@ rows are gone, and the planted fault input_short_dropped fails cal_valid_typ.
 
 The supply_tone, band_edges and two_tone benches run the same deck with
 other values, so every calibration in the project starts from the same power-up
-with the carrier at the input. The supply_tone and two_tone benches set the
-step control of the first cut (20 ps, reltol 1e-4) for their spectral windows.
+with the carrier at the input. The supply_tone and two_tone benches set
+spectral_from 20 ns ahead of their spectral windows, as described in the note
+on step control of the supply-tone bench.
 
 Mismatch draws follow the expansion order
 -----------------------------------------

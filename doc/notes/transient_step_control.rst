@@ -90,8 +90,10 @@ Measurement windows
 The idle check resamples the tank signals with a spline and needs steps of
 at most a sixth of a period at the top of its band (57.9 ps at 2.88 GHz),
 which reads the amplitude within 2%. The supply_tone and two_tone benches
-measure tones near -80 dBc and keep 20 ps and reltol 1e-4 in their runs.
-At tt their transients took 745 s (supply_tone, 2.625 us) and 734 s
-(two_tone, 3.125 us), and the two transients of band_edges, which stop at
-the end of the idle window, 133 and 136 s (``signoff sim
-signoff/qtank.toml BENCH --corner tt``, 2026-12-24).
+measure tones near -80 dBc. They kept 20 ps and reltol 1e-4 through their
+whole runs, and at tt their transients took 745 s (supply_tone, 2.625 us)
+and 734 s (two_tone, 3.125 us), and the two transients of band_edges, which
+stop at the end of the idle window, 133 and 136 s (``signoff sim
+signoff/qtank.toml BENCH --corner tt``, 2026-12-24). They now tighten the
+tolerances only from 20 ns before their spectral windows, as described in
+the note on step control of the supply-tone bench.

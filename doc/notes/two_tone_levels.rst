@@ -33,3 +33,47 @@ points to a product that is not purely third order, such as the Q-enhanced
 tank's damping moving with the swing; this was not simulated apart. The
 stretch row iip3 (at least -20 dBm) stays in signoff/pending with these
 figures, and its results stand in the datasheet's stretch section.
+
+Step control and windows
+------------------------
+
+Each level is now read over 200 ns, two periods of the tone spacing and four
+of the clock. The empty bins used to sit 2.5 MHz from a tone or product
+(2.3875, 2.3925, 2.4075 and 2.4125 GHz), which needs windows of 400 ns. They
+now sit at 2.38, 2.39, 2.41 and 2.42 GHz, 5 MHz from the nearest tone or
+product. Every product of the tones and of the 20 MHz logic ripple lies an
+odd multiple of 5 MHz from 2.4 GHz, so these bins stay empty. Read by hand
+over 200 ns sub-windows, the run of 7dc9424 below gives the same fundamental
+and IM3 within 0.01 dB as over 400 ns, with the floor 7 to 13 dB higher.
+
+The calibration and the first settle run under the calibrated step control.
+The spectral tolerances and the step pacer take over 20 ns before the first
+window and hold to the end of the run, as described in the note on step
+control of the supply-tone bench. Without the pacer the steps at the beat
+nulls grew to the 50 ps limit, and the spectral read refused them.
+
+Runs at tt (``signoff sim signoff/qtank.toml two_tone --corner tt --samples
+0 -j 1``, 2026-12-25), with CPU also in units of the calibrated transient at
+tt on the same machine (187 s on 7dc9424):
+
+=======  ========================  ==========  ====  =================  ==========  ===================
+Commit   Step control, windows     CPU s       Code  Fundamental slope  IM3 slope   IM3 above the floor
+=======  ========================  ==========  ====  =================  ==========  ===================
+7dc9424  spectral, 400 ns          804 (4.30)  12    0.962 dB/dB        1.89 dB/dB  49.3 dB
+abeb5d6  switch, 200 ns, no pacer  409 (2.19)  13    none               none        none
+eaf3cc5  switch and pacer, 200 ns  404 (2.16)  13    0.948 dB/dB        2.34 dB/dB  42.8 dB
+=======  ========================  ==========  ====  =================  ==========  ===================
+
+The figures moved because the code moved. Under the spectral step control
+through the whole run, the trial at code 15, 0.31 code below the zero
+damping at 15.31, was read as oscillating (trials 16:1, 8:0, 12:0, 14:0,
+15:1), and the logic settled at code 12. Under the calibrated control it is
+read as quiet, as in the calibrated bench, and the code is 13. The validity
+rule accepts either, so the run of 7dc9424 and the earlier figures of this
+note measured the stage one code below the code that calibration gives in
+the calibrated bench. At code 13 the fundamental at -45 dBm a tone is 0.97
+dB higher (-41.82 against -42.79 dBm into 5 kohm), within 0.2 dB of what
+the AC gain at that code gives. IM3 rises 2.34 dB/dB (-83.95 to -72.25 dBm),
+and the intercept read at one level is -23.9 dBm at -45 dBm and -22.4 dBm at
+-40 dBm. The bench still gives no IIP3, and the stretch row iip3 stays unmet
+and pending.
