@@ -65,9 +65,10 @@ With reltol 1e-4 the steps stayed near 12 ps wherever the tanks carry a
 2.4 GHz signal, and reltol 1e-3 and 2e-3 lengthened them. The step limit
 binds in the quiet parts (the wait before start, the ring-down), but beyond
 50 ps the rejected steps grow faster than the accepted ones fall (run K).
-Neither trtol 20 nor itl4 40 changed the step count, so what holds the step
-during calibration is neither the truncation error that trtol scales nor
-the Newton iteration limit; the cause was not found. A longer step shifts
+Neither trtol 20 nor itl4 40 changed the step count. ngspice sets trtol to
+1 in a circuit with XSPICE devices and says so in its log, so the trtol of
+run D never took effect, and that run says nothing of the truncation
+error. A longer step shifts
 the simulated tank frequency (by about 5% at 50 ps), while trapezoidal
 integration keeps the sign of the damping, so the trials do not move.
 
@@ -90,24 +91,6 @@ Measurement windows
 The idle check resamples the tank signals with a spline and needs steps of
 at most a sixth of a period at the top of its band (57.9 ps at 2.88 GHz),
 which reads the amplitude within 2%. The supply_tone and two_tone benches
-measure tones near -80 dBc and keep 20 ps and reltol 1e-4 in their runs.
-At tt their transients took 745 s (supply_tone, 2.625 us) and 734 s
-(two_tone, 3.125 us), and the two transients of band_edges, which stop at
-the end of the idle window, 133 and 136 s (``signoff sim
-signoff/qtank.toml BENCH --corner tt``, 2026-12-24).
-
-The final circuit
------------------
-
-The reference job of the CI time budget is the calibrated transient at tt
-of commit ced256f (``signoff sim signoff/qtank.toml calibrated --corner tt
---samples 0`` in a worktree of that commit after ``make build``). On the
-host of 2026-12-25 it took 179 s of CPU for 52,641 accepted and 5,779
-rejected steps and 156,319 Newton iterations, 1.14 ms an iteration, the
-same counts that the issue's slower host gave in 533 s. The steps of that
-run fall into the schedule as follows.
-
-===========  ==========  ======  ============  ==============
 Stretch      ns          Steps   Mean step ps  Steps at 50 ps
 ===========  ==========  ======  ============  ==============
 ramp         0 to 100    2,733   36.6          31%
@@ -158,3 +141,24 @@ The last trial of the search sits next to the zero damping by design, so a
 looser tolerance can flip it and move the code by one, which moves every
 figure measured at the code. No setting that saves more than 8% kept the
 trials, and the step control stays as it was.
+=======
+measure tones near -80 dBc. They kept 20 ps and reltol 1e-4 through their
+whole runs, and at tt their transients took 745 s (supply_tone, 2.625 us)
+and 734 s (two_tone, 3.125 us), and the two transients of band_edges, which
+stop at the end of the idle window, 133 and 136 s (``signoff sim
+signoff/qtank.toml BENCH --corner tt``, 2026-12-24). They now tighten the
+tolerances only from 20 ns before their spectral windows, as described in
+the note on step control of the supply-tone bench.
+
+The final circuit
+-----------------
+
+The reference job of the CI time budget is the calibrated transient at tt
+of commit ced256f (``signoff sim signoff/qtank.toml calibrated --corner tt
+--samples 0`` in a worktree of that commit after ``make build``). On the
+host of 2026-12-25 it took 179 s of CPU for 52,641 accepted and 5,779
+rejected steps and 156,319 Newton iterations, 1.14 ms an iteration, the
+same counts that the issue's slower host gave in 533 s. The steps of that
+run fall into the schedule as follows.
+
+===========  ==========  ======  ============  =======
