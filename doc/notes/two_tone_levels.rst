@@ -77,3 +77,14 @@ the AC gain at that code gives. IM3 rises 2.34 dB/dB (-83.95 to -72.25 dBm),
 and the intercept read at one level is -23.9 dBm at -45 dBm and -22.4 dBm at
 -40 dBm. The bench still gives no IIP3, and the stretch row iip3 stays unmet
 and pending.
+
+The second level now settles for one clock period (50 ns) in place of
+100 ns, because that settle runs under the spectral step control and the
+tank's envelope settles within a few ns. With the powered start (note: the
+powered start of the benches after calibration) and the shorter settle the
+bench at tt (``signoff sim signoff/qtank.toml two_tone --corner tt``,
+2026-12-25, the circuits of commit a500676 with the split tail) gave code
+13, a fundamental slope of 0.945 dB/dB and an IM3 slope of 2.380 dB/dB
+against 0.945 and 2.379 with the 100 ns settle, IM3 40.7 dB above the floor
+in both, and 81,046 steps (17,903 rejected) in 366 s of transient CPU on a
+shared machine.
