@@ -375,3 +375,79 @@ to 16 and the tanks' loading by the gain stages were worked and held.
      - low
      - None. The trip stays inside the row's 6.25 to 18.75 mV.
      - Row detector_trip_level at every corner.
+
+Fifth review
+------------
+
+The corners and views were reviewed on the design of commit ced256f, with a
+clean-clone CI run alone on an unloaded 8-core host and further calibrated
+runs outside CI whose waveforms were read (2026-12-25). Every calibrated run
+of that CI run was valid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - X1
+     - The ring-down residual at the mismatch seeds is the output's DC
+       offset: at tt sample 2 the window 150 to 350 ns after the burst has
+       a mean of -0.436 mV within its 0.548 mV peak, and one further seed
+       at tt gave 0.954 mV, of which 0.920 mV was offset, against the 1 mV
+       of ringdown_mismatch.
+     - high
+     - The offset is the difference of the input devices' drain currents
+       times the primary's 4.83 ohm. 79% of its variance came from the
+       kit's gate-length draw of M1 and M2 (2 nm a device, whatever its
+       area), 20% from their threshold draw (note: output offset). The
+       tail is split so that each input device's current is set by a tail
+       half of 288/0.5, and 11 pF of cap_cmim joins the two sources at RF
+       (note: split tail). The calibrated bench prints offset_mv, and the
+       datasheet gives it for every calibrated run.
+     - Before: 30 seeds at tt, operating points, s.d. 0.30 mV, at most
+       0.73 mV. After: s.d. 0.043 mV, at most 0.099 mV; calibrated runs at
+       tt and ff_hot with three seeds each gave residuals of 0.045 to
+       0.126 mV (note: split tail). ringdown_mismatch in the run named in
+       the README: @X1_RESIDUAL@.
+   * - X2
+     - Stale statuses in this table (R4, R8, S1 to S3, U3, V3, V5).
+     - low
+     - Each brought to the design as it stands and to the run named in the
+       README.
+     - This table.
+   * - X3
+     - qtank/benches.py and qtank/model.py imported each other.
+     - low
+     - The calibration helpers sit in qtank/calibration.py, which both
+       import.
+     - The test suite imports both modules, and the model bench ran at tt
+       on the new layout of the code (run named in the README).
+   * - X4
+     - The README's CI figures came from a run that shared its machine
+       with the records.
+     - medium
+     - The README gives one clean-clone run alone on its machine, in
+       seconds and in units of the reference job measured on the same
+       host just before it.
+     - README, section CI time.
+   * - X5
+     - The CI run did not fit its 120 minutes on a slower host: the spec
+       check alone was about 71 units of its reference job, and the fault
+       coupling_too_low ran 1,717 s of transient after it.
+     - high
+     - The levers, each in a note: the supply-tone and two-tone windows
+       alone under the spectral step control (notes: supply-tone step
+       control, two-tone levels), searches in place of sweeps for the
+       damping, the band and the zero at the chosen band, and a shorter
+       detector trip search with the mismatch samples running the search
+       alone (note: searches), the powered start of the benches after
+       calibration and of the mismatch samples (note: powered start), the
+       faults aimed at AC rows (coupling_too_low at dac_threshold_code,
+       input_short_dropped at the new row input_short_isolation). The
+       calibrated transient itself was studied again and kept (note:
+       transient step control, section The final circuit).
+     - @X5_STATUS@
