@@ -50,8 +50,9 @@ the results table of the README.
      - Base and step are to come from the dac bench at the five corners.
        The first cut (base of 6 units, steps of 50 uA) misses, as the note
        on the DAC range records.
-     - Row dac_threshold_code, 8 to 28 at every corner. Still open: beyond
-       31 at ss_hot and 7.7 at ff_cold.
+     - Row dac_threshold_code, 8 to 28 at every corner, met in the run
+       named in the README: 10.07 (ff_cold) to 24.12 (ss_hot) at the bands
+       in use (U2).
    * - R5
      - 45 fF per band step gave a 25.9 MHz step at the fast corner.
      - medium
@@ -78,10 +79,9 @@ the results table of the README.
      - medium
      - One calibrated bench per corner and sample does calibration, power,
        ring-down, AC and noise.
-     - CPU time of one calibrated run and of the whole CI run in the README:
-       517 s for the calibrated transient at tt and 60 min of wall time for
-       the whole CI run on 8 cores (clean-clone CI run of commit 543519f), about twice the 30 minutes aimed at. The
-       carrier and supply-ramp benches added two more calibrations at tt.
+     - CPU of every bench and of the whole CI run in the README, in units
+       of a fixed reference job (X5). The run named there took 28 min of
+       wall time on 8 cores, inside the 30 minutes aimed at.
    * - R9
      - A damping fitted from separate blocks could not hold the model to
        1.5 dB.
@@ -412,7 +412,9 @@ of that CI run was valid.
        0.73 mV. After: s.d. 0.043 mV, at most 0.099 mV; calibrated runs at
        tt and ff_hot with three seeds each gave residuals of 0.045 to
        0.126 mV (note: split tail). ringdown_mismatch in the run named in
-       the README: @X1_RESIDUAL@.
+       the README: met, 0.039 to
+       0.126 mV over the five corners and 15 seeds, with offsets of -0.100
+       to +0.063 mV at the seeds.
    * - X2
      - Stale statuses in this table (R4, R8, S1 to S3, U3, V3, V5).
      - low
@@ -450,4 +452,10 @@ of that CI run was valid.
        input_short_dropped at the new row input_short_isolation). The
        calibrated transient itself was studied again and kept (note:
        transient step control, section The final circuit).
-     - @X5_STATUS@
+     - The clean-clone CI run of commit 4ac654f
+       took 28 min of wall time. Its spec check summed 54.7 units of the
+       reference job (49.5 of its own tt calibrated transient, against 71
+       before), its longest runs were 2.27 units (two_tone) and 2.23
+       (band_edges at ff_cold), and the longest fault 1.23 units
+       (coupling_too_low). The bars of 40, 2 and 1 units are not met and
+       stand in signoff/pending (README, section CI time).
