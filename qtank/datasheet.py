@@ -574,7 +574,10 @@ def plot_mismatch(folders, path):
 DESCRIPTION = """\
 elevated-q-tank is a 2.4 GHz differential band-pass gain stage on IHP SG13G2,
 built from sg13_lv devices on a 1.2 V supply that it shares with logic. A
-common-source input pair drives two tanks. Each tank is the primary of a
+common-source input pair drives two tanks. Each input device has its own
+tail half, and 11 pF joins the two sources at RF, so that the pair's DC
+current difference, and with it the output offset, is set by the long tail
+devices. Each tank is the primary of a
 lumped transformer (L1 = L2 = 1.6 nH, Q 5 at 2.4 GHz, k 0.8) with a 4-bit
 switched varicap bank across it. A cascode pmos transconductor drives each
 secondary, so that the mutual inductance returns energy to the primary and
@@ -594,10 +597,11 @@ DIAGRAM = """\
              |                   |                            |
   inp -||- M1 ------+------ outp --- L1 ====k 0.8==== L2 ... gm DAC -> pmos source (bypassed)
   inn -||- M2 ----+-|------ outn     |                |       pmos gate <-||- outp
-             |    | |                varicaps          +---- cascode drain
-        tail + kick |                (band[3:0])      vss
-                    +-> follower envelope detector -> StrongARM -> calibration logic
-                                              logic -> code[4:0], quench, kick, strobe
+   sources:       | |                varicaps          +---- cascode drain
+   a tail half    | |                (band[3:0])      vss
+   and a kick     | |
+   switch each,   | +-> follower envelope detector -> StrongARM -> calibration logic
+   11 pF between  |                           logic -> code[4:0], quench, kick, strobe
 ```
 """
 
@@ -866,8 +870,12 @@ def build(sources):
     # calibrated performance
     calibrated = bench_folders(sources.runs, "calibrated")
     lines += ["## Calibrated performance", "",
-              "Each calibrated run chooses the band by AC sweeps, then calibrates from power-up with the logic",
-              "in the loop and a -30 dBm carrier at the input, and runs AC and .noise at the code found. Gain",
+              "Each calibrated run chooses the band by AC searches, then calibrates with the logic in the loop",
+              "and a -30 dBm carrier at the input, and runs AC and .noise at the code found. At the five corners",
+              "the supply and iref ramp from zero and start rises 500 ns later; the mismatch seeds start from",
+              "the operating point with the supply up and raise start two clocks in. The output offset is the",
+              "mean differential output over the 100 ns before the burst, and the ring-down residual the peak",
+              "from 150 to 350 ns after it. Gain",
               "is referred to the differential EMF of the 100 ohm source, at 2.4 GHz. The gain before",
               "calibration is that at code 0 with the transconductors on, at the chosen band. The noise",
               "figure is an estimate from .noise at the calibrated bias, because ngspice has no periodic",
