@@ -541,18 +541,25 @@ def plot_ringdown(folder, path, limit_mv=1.0):
 
 
 def plot_mismatch(folders, path):
+    """Histograms of the code and the gain over the valid samples; the
+    samples whose calibration was not valid are returned with their codes."""
     pyplot = _pyplot()
-    codes, gains = [], []
+    codes, gains, invalid = [], [], []
     for where, (_, folder) in folders.items():
         if " sample " not in where:
             continue
         figures = read_figures(folder / "command.log")
-        if "code" not in figures or "gain_db" not in figures:
-            raise DatasheetError(f"{folder / 'command.log'} holds no code or gain_db")
+        if "code" not in figures or "valid" not in figures:
+            raise DatasheetError(f"{folder / 'command.log'} holds no code or valid")
+        if figures["valid"] != 1:
+            invalid.append((where, int(figures["code"])))
+            continue
+        if "gain_db" not in figures:
+            raise DatasheetError(f"{folder / 'command.log'} holds a valid calibration but no gain_db")
         codes.append(int(figures["code"]))
         gains.append(figures["gain_db"])
     if not codes:
-        raise DatasheetError("the mismatch run holds no sample")
+        raise DatasheetError("the mismatch run holds no valid sample")
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(6.4, 2.8), dpi=100)
     low, high = min(codes), max(codes)
     left.hist(codes, bins=[code - 0.5 for code in range(low, high + 2)], rwidth=0.8)
@@ -562,11 +569,11 @@ def plot_mismatch(folders, path):
     right.hist(gains, bins=10)
     right.axvline(12, color="red", linewidth=0.8, linestyle="--")
     right.set_xlabel("gain at 2.4 GHz (dB)")
-    figure.suptitle(f"{len(codes)} mismatch seeds at tt", fontsize=8)
+    figure.suptitle(f"{len(codes)} valid mismatch seeds at tt", fontsize=8)
     figure.tight_layout()
     save(figure, path)
     pyplot.close(figure)
-    return codes, gains
+    return codes, gains, invalid
 
 
 # document
@@ -931,10 +938,14 @@ def build(sources):
         folders = bench_folders([sources.mismatch], "calibrated")
         link, result = write_figure(sources, "mismatch_tt.png", plot_mismatch, folders)
         if link:
-            codes, gains = result
-            lines += [f"Calibrated code and gain at {len(codes)} fixed mismatch seeds at tt: code {min(codes)} "
-                      f"to {max(codes)}, gain {min(gains):.2f} to {max(gains):.2f} dB (run "
-                      f"{sources.mismatch.label}).", "", link, ""]
+            codes, gains, invalid = result
+            lines += [f"Calibrated code and gain at {len(codes)} valid fixed mismatch seeds at tt: code "
+                      f"{min(codes)} to {max(codes)}, gain {min(gains):.2f} to {max(gains):.2f} dB (run "
+                      f"{sources.mismatch.label})."]
+            if invalid:
+                lines += [f"Not valid: {', '.join(f'{where} (code {code})' for where, code in invalid)}, "
+                          "listed in signoff/pending."]
+            lines += ["", link, ""]
 
     lines += drift_section(sources)
 

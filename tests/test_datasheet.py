@@ -136,3 +136,25 @@ def test_drift_table_and_the_smallest_change_that_undamps_a_mode(tmp_path):
     assert "| ss_hot |" in text and "| more than 40 K | 42.9 K | 14.16 dB | R1 |" in text
     assert "a fall of 42.9 K (ss_hot)" in text
     assert "has fallen 43 K" in text
+
+
+def test_mismatch_plot_lists_an_invalid_sample_apart(tmp_path):
+    for where, text in (("tt_sample_1", "valid = 1\ncode = 13\ngain_db = 14.2\n"),
+                        ("tt_sample_2", "valid = 0\ncode = 5\n"),
+                        ("tt_sample_3", "valid = 1\ncode = 12\ngain_db = 13.9\n")):
+        folder = tmp_path / "spec" / "calibrated" / where
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    run = datasheet.Run("R1", tmp_path, "", "", "")
+    codes, gains, invalid = datasheet.plot_mismatch(datasheet.bench_folders([run], "calibrated"),
+                                                    tmp_path / "mismatch.png")
+    assert (sorted(codes), sorted(gains), invalid) == ([12, 13], [13.9, 14.2], [("tt sample 2", 5)])
+
+
+def test_mismatch_plot_fails_on_a_valid_sample_without_gain(tmp_path):
+    folder = tmp_path / "spec" / "calibrated" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("valid = 1\ncode = 13\n")
+    run = datasheet.Run("R1", tmp_path, "", "", "")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.plot_mismatch(datasheet.bench_folders([run], "calibrated"), tmp_path / "mismatch.png")
