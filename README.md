@@ -70,7 +70,15 @@ the 100 ohm source.
 - The output offset before the burst is -0.100 to +0.063 mV over the 15
   mismatch runs, and the ring-down residual 0.039 to 0.126 mV against 1 mV
   (note: split tail).
-- The model meets model_agreement with 0.0083 dB at tt.
+- The model meets model_agreement with 0.0083 dB at tt; the model bench at
+  the five corners on the same commit gives at most 0.038 dB (ss_cold).
+- The mismatch record (20 fixed seeds at tt, outside CI) on the same commit
+  found a valid code at 19 seeds, codes 11 to 14 and gain 13.46 to
+  14.86 dB; seed 4 decided early and is not valid (note: early decision at
+  one mismatch seed, and signoff/pending).
+- The drift record on the same commit: at the calibrated code the first
+  mode loses its damping after a fall of 42.5 K (ss_hot), so the IP must be
+  calibrated again before the temperature falls 43 K.
 - The logic through the kit's OpenROAD flow: no routing violations, setup
   slack 9.641 and 9.854 ns and hold slack 0.438 and 0.154 ns at the slow
   and fast corners with a 5% derate, and the self-checking bench passes on
