@@ -217,7 +217,7 @@ def band_edges(corner):
     cpu = 0.0
     for target, label in targets.items():
         chosen, damping = band_choice(corner, sweep, prediction, target)
-        schedule = Schedule(tail=0.0, powered=True)
+        schedule = Schedule(tail=0.0, powered=True, burst=False)
         run = calibrate_and_judge(corner, chosen, damping, schedule, sweep, name=f"transient_{label}",
                                   burst_emf=0)
         cpu += run.transient_cpu
@@ -235,10 +235,10 @@ def two_tone(corner):
     chosen, damping = band_choice(corner, sweep, prediction)
     # two periods of the tone spacing and four of the clock, in 5 MHz bins
     window = 200e-9
-    settle = 100e-9
-    # The second level's settle runs under the spectral step control, and one
-    # clock period is over 30 time constants of the tank's envelope.
-    step_settle = 50e-9
+    settle = 50e-9
+    # The second level's settle runs under the spectral step control. Half a
+    # clock period is over 15 time constants of the tank's envelope.
+    step_settle = 25e-9
     levels = TWO_TONE_LEVELS_DBM
     tones = [2.395e9, 2.405e9]
     products = [2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]

@@ -20,8 +20,10 @@ class Schedule:
     burst = 20e-9
     ringdown = 350e-9
 
-    def __init__(self, tail=None, powered=False):
+    def __init__(self, tail=None, powered=False, burst=True):
         self.powered = powered
+        if not burst:
+            self.burst = 0.0
         if powered:
             self.ramp = 10e-9
             self.start_wait = 2 / CLOCK_HZ

@@ -55,6 +55,13 @@ def test_power_up_leaves_the_shortest_allowed_wait_before_start():
     assert schedule.done_by == pytest.approx(600e-9 + 21.5 * 50e-9)
 
 
+def test_schedule_without_a_burst_stops_at_the_end_of_the_idle_window():
+    schedule = Schedule(tail=0.0, powered=True, burst=False)
+    assert schedule.stop == pytest.approx(schedule.idle_end)
+    assert schedule.parameters()["burst_on"] == pytest.approx(schedule.parameters()["burst_off"])
+    assert Schedule(tail=0.0, powered=True).stop == pytest.approx(schedule.idle_end + 20e-9)
+
+
 def test_carrier_is_minus_30_dbm_available():
     emf = available_dbm_to_emf(-30)
     assert (emf / 2) ** 2 / (2 * 100) == pytest.approx(1e-6)

@@ -46,3 +46,12 @@ dB and gain_2g5 13.447 dB, and at the seeds residual_mv 0.1713 and 0.54773,
 offset_mv -0.117 and -0.437, gain 13.902 and 14.272 dB, the same as the
 runs with the ramp in the note on the output offset. The two band-edge
 transients took 266 s of CPU against 336 s.
+
+The band_edges transients carried an empty burst slot of 20 ns after the
+idle window, because they reused the calibrated bench's schedule. They now
+stop at the end of the idle window, which the validity check needs and
+nothing after it does. At ff_cold on the circuits of commit 49a5375
+(``signoff sim signoff/qtank.toml band_edges --corner ff_cold``, 2026-12-25,
+shared machine) the two transients took 34,912 and 37,560 steps against
+35,330 and 37,978 in the clean-clone CI run of that commit, with the same
+trials and the same figures, gain_2g3 13.5847 dB and gain_2g5 14.0606 dB.
