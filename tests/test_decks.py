@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from qtank import ngspice, tank
@@ -66,6 +68,35 @@ def test_sweep_plans_fill_the_ac_deck():
     ngspice.fill_parameters(text, tank.plan(8, 8, 0, 31, probe=1))
     ngspice.fill_parameters(text, tank.plan(0, 15, 14, 14, gain=1))
     ngspice.fill_parameters(text, tank.plan(9, 9, 14, 14, gain=1, final=1, sweep=(1.9e9, 2.9e9, 1001)))
+
+
+def ac_control():
+    netlist, control = deck("ac_noise.sp").lower().split("\n.control\n")
+    return netlist, control.split("\n.endc")[0]
+
+
+def test_ac_deck_sets_every_run_without_a_reset():
+    _, control = ac_control()
+    commands = [line.split()[0] for line in control.splitlines() if line.strip()]
+    assert "reset" not in commands
+    assert "alterparam" not in commands
+
+
+def test_ac_deck_alters_only_sources_of_its_netlist():
+    netlist, control = ac_control()
+    elements = {line.split()[0] for line in netlist.splitlines() if line.strip() and line[0] in "vi"}
+    altered = {line.split()[1] for line in control.splitlines() if line.split()[:1] == ["alter"]}
+    assert altered
+    assert altered <= elements
+
+
+def test_ac_deck_bit_function_gives_the_binary_code():
+    _, control = ac_control()
+    line = next(line for line in control.splitlines() if line.startswith("define bit("))
+    body = line.split(")", 1)[1].replace("^", "**")
+    bit = eval(f"lambda word, index: {body}", {"floor": math.floor})
+    for word in range(32):
+        assert [bit(word, index) for index in range(5)] == [(word >> index) & 1 for index in range(5)]
 
 
 def test_analog_top_comes_first_in_the_top_level():
