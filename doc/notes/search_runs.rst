@@ -26,7 +26,9 @@ band search and the zero search at the chosen band below replaced it later.
 
 Each code costs about 1.4 s of CPU for its two AC runs (common and
 differential probe) and each start of the deck about 0.5 s, from the AC
-deck run by hand at tt with one and three codes (2026-12-25).
+deck run by hand at tt with one and three codes (2026-12-25). These costs
+were taken with the deck as it was then, before its runs set the pins with
+``alter``; the note on the cost of the AC runs gives today's.
 
 The runs are ``signoff sim signoff/qtank.toml dac --corner X --samples 0
 -j 1``, before on commit 7dc9424 and after on commit 9e3f035, both on
@@ -176,7 +178,8 @@ A gain run costs about 0.7 s of CPU and a start of the deck about 0.5 s.
 These figures come from the AC deck run by hand at tt (2026-12-25) with no
 run (0.50 s), one band (1.14 s) and all 16 bands (11.70 s). The operating
 point sets the cost, not the sweep, because 16 bands of 51 points instead of
-501 still took 10.06 s.
+501 still took 10.06 s. Both figures are those of the deck before its runs
+set the pins with ``alter`` (note: cost of the AC runs).
 
 Zero search at the chosen band
 ------------------------------
