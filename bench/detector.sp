@@ -41,8 +41,8 @@ Ipair_p outp 0 pulse(1.7m 0 85n 1n 1n 49n 1)
 Ipair_n outn 0 pulse(1.7m 0 85n 1n 1n 49n 1)
 
 * tones in phase on both tanks, as the common mode that the search finds
-* The previous trial ends oscillating at 150 mV, stopped after exactly 24 cycles,
-* so that the quench has to clear a tripped detector.
+* In the quiet runs a previous trial ends oscillating at 150 mV, stopped after
+* exactly 24 cycles, so that the quench has to clear a tripped detector.
 Iprevious_p 0 outp sin(0 {150m/120.5} 2.4g 50n)
 Iprevious_n 0 outn sin(0 {150m/120.5} 2.4g 50n)
 Istop_p 0 outp sin(0 {-150m/120.5} 2.4g 60n)
@@ -52,7 +52,7 @@ Istop_n 0 outn sin(0 {-150m/120.5} 2.4g 60n)
 * the hold and the gain stages' couplings settle within a few ns and the carrier's
 * cycles set the cost of every run. It stops 5 ns after the strobe, after exactly
 * 84 cycles. The comparator has decided by then, although osc rises only 5 to 10 ns
-* after the strobe.
+* after the strobe. The trials set these amplitudes with alter.
 Itone_p 0 outp sin(0 {swing/120.5} 2.4g 155n)
 Itone_n 0 outn sin(0 {swing/120.5} 2.4g 155n)
 Itone_stop_p 0 outp sin(0 {-swing/120.5} 2.4g 190n)
@@ -85,8 +85,6 @@ set nominal = 12.5e-3
 
 * quiet tanks
 if quiet_runs > 0
-  alterparam swing=0
-  reset
   tran 1n 205n
   meas tran detected find v(det) at=183n
   meas tran threshold find v(thr) at=183n
@@ -102,6 +100,19 @@ end
 * ends on the same step as a bisection over the whole grid.
 * Plain variables carry the search from run to run, because every tran starts a
 * new plot and vectors made by let stay behind in the old one.
+* Every trial is a run of its own from the operating point, because the
+* comparator's tail node still holds a previous strobe 150 ns later and moves the
+* trip (note "Detector bench cost"). The trials leave out the previous trial's
+* tone and set the drive with alter instead of reloading the deck.
+* They stop at the tone's start, so that the solver takes the tone from its first
+* cycle instead of stepping over it for a few ns. After the quiet runs ngspice
+* warns that this stop lies in the past and is ignored, but it holds for every
+* later tran.
+alter @iprevious_p[sin] = [ 0 0 2.4g 50n ]
+alter @iprevious_n[sin] = [ 0 0 2.4g 50n ]
+alter @istop_p[sin] = [ 0 0 2.4g 60n ]
+alter @istop_n[sin] = [ 0 0 2.4g 60n ]
+stop when time = 155n
 set low = 16
 set high = 48
 set low_known = 0
@@ -121,10 +132,14 @@ repeat 10
     end
     set next = "$&next"
     let drive = $next*2*$nominal/64
-    alterparam swing = $&drive
+    let current = drive/120.5
+    alter @itone_p[sin] = [ 0 $&current 2.4g 155n ]
+    alter @itone_n[sin] = [ 0 $&current 2.4g 155n ]
+    alter @itone_stop_p[sin] = [ 0 -$&current 2.4g 190n ]
+    alter @itone_stop_n[sin] = [ 0 -$&current 2.4g 190n ]
     set drive = "$&drive"
-    reset
     tran 1n 205n
+    resume
     meas tran level find v(osc) at=203n
     meas tran supply find v(vdd) at=203n
     meas tran mean avg v(outp) from=160n to=180n
@@ -165,8 +180,8 @@ else
 end
 
 * quiet tanks under a 20 mVpp supply tone, strobed at four phases of it
+* The reset brings back the deck's tones and clears the stop.
 if quiet_runs > 0
-  alterparam swing=0
   alterparam tone_peak=10m
   set tone_trips = 0
   set tone_margin = 1e3

@@ -7,9 +7,11 @@ from qtank import ngspice
 
 STEP_MV = 25 / 64
 
-# Stand-ins for the detector: the tank swing is a square wave whose amplitude,
-# as the deck reads it, is the drive, and the verdict is high above a set drive.
-TOY = """toy detector that trips above a set drive
+# Stand-ins for the detector: each tank is the tone current into 120.5 ohm, so the
+# swing that the deck reads is the drive, and the verdict is high once the swing's
+# peak has passed a set level. Steps of 10 ps, forced by a clock, keep the reading
+# exact. The previous trial's tone goes to a spare node.
+TOY = """toy detector that trips above a set swing
 .param vdd=1.2
 .param swing=0
 .param tone_peak=0
@@ -18,19 +20,33 @@ TOY = """toy detector that trips above a set drive
 .param quiet_runs={quiet}
 .csparam quiet_runs = {{quiet_runs}}
 Vdd vdd 0 dc {{vdd}} sin({{vdd}} {{tone_peak}} 10meg {{tone_delay}})
-Vout outp 0 pulse({{1.19 - swing/sqrt(2)}} {{1.19 + swing/sqrt(2)}} 0 1p 1p 0.999n 2n)
+Vclock clock 0 pulse(0 1 0 10p 10p 10p 40p)
+Vtank tank 0 1.19
+Rtank_p tank outp 120.5
+Rtank_n tank outn 120.5
+Iprevious_p 0 spare sin(0 {{150m/120.5}} 2.4g 50n)
+Iprevious_n 0 spare sin(0 {{150m/120.5}} 2.4g 50n)
+Istop_p 0 spare sin(0 {{-150m/120.5}} 2.4g 60n)
+Istop_n 0 spare sin(0 {{-150m/120.5}} 2.4g 60n)
+Rspare spare 0 1
+Itone_p 0 outp sin(0 {{swing/120.5}} 2.4g 155n)
+Itone_n 0 outn sin(0 {{swing/120.5}} 2.4g 155n)
+Itone_stop_p 0 outp sin(0 {{-swing/120.5}} 2.4g 190n)
+Itone_stop_n 0 outn sin(0 {{-swing/120.5}} 2.4g 190n)
+Bpeak 0 peak i = 1e-3*max(v(outp) - 1.19 - v(peak), 0)
+Cpeak peak 0 1f
 Vdet det 0 dc 0.869
 Vthr thr 0 dc 0.876
-Bosc osc 0 v = swing > trip ? vdd : 0
+Bosc osc 0 v = v(peak) > trip ? vdd : 0
 {control}
 .end
 """
 
 
-def search(tmp_path, trip, quiet=1):
+def search(tmp_path, trip, quiet=1, toy=TOY):
     text = (ngspice.BENCH / "detector.sp").read_text()
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
-    (tmp_path / "toy.sp").write_text(TOY.format(trip=trip, quiet=quiet, control=control))
+    (tmp_path / "toy.sp").write_text(toy.format(trip=trip, quiet=quiet, control=control))
     result = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     log = result.stdout + result.stderr
@@ -65,3 +81,10 @@ def test_a_mismatch_sample_runs_the_trip_search_alone(tmp_path):
     assert runs == 5
     assert float(figures["trip_mv"]) == pytest.approx(34.5 * STEP_MV, abs=0.01)
     assert "tone_trips" not in figures and "margin_mv" not in figures
+
+
+def test_the_search_fails_without_a_tone_source(tmp_path):
+    toy = TOY.replace("Itone_stop_p 0 outp sin(0 {{-swing/120.5}} 2.4g 190n)", "Rtone_stop_p 0 outp 1meg")
+    _, _, log = search(tmp_path, 13.5e-3, toy=toy)
+    failed = [line for line in log.splitlines() if any(pattern.search(line) for pattern in ngspice.ERROR_PATTERNS)]
+    assert "Error: no such device or model name itone_stop_p" in failed
