@@ -8,11 +8,8 @@ detector and comparator trip swing
 .param quiet_runs = 1
 
 .param swing=0
-.param tone_peak=0
-.param tone_delay=0
-
-* supply with a 10 MHz tone, and reference
-Vdd vdd 0 dc {vdd} sin({vdd} {tone_peak} 10meg {tone_delay})
+* supply, with a 10 MHz tone in four of the quiet runs, and reference
+Vdd vdd 0 dc {vdd} sin({vdd} 0 10meg 0)
 Iref 0 iref 50u
 Rref iref 0 1meg
 Cref iref 0 1p
@@ -90,6 +87,37 @@ if quiet_runs > 0
   meas tran threshold find v(thr) at=183n
   let margin_mv = (threshold - detected)*1e3
   print margin_mv
+end
+
+* quiet tanks under a 20 mVpp supply tone, strobed at four phases of it
+if quiet_runs > 0
+  let nominal_supply = @vdd[dc]
+  set nominal_supply = "$&nominal_supply"
+  set tone_trips = 0
+  set tone_margin = 1e3
+  foreach delay 5n 30n 55n 80n
+    alter @vdd[sin] = [ $nominal_supply 10m 10meg $delay ]
+    tran 1n 205n
+    meas tran detected_tone find v(det) at=183n
+    meas tran threshold_tone find v(thr) at=183n
+    meas tran level_tone find v(osc) at=203n
+    meas tran rail_tone find v(vdd) at=203n
+    let phase_margin = (threshold_tone - detected_tone)*1e3
+    if phase_margin lt $tone_margin
+      set tone_margin = "$&phase_margin"
+    end
+    if (level_tone gt 0.1*rail_tone) and (level_tone lt 0.9*rail_tone)
+      echo "error: the verdict under the tone at $delay is not a logic level"
+    end
+    if level_tone gt rail_tone/2
+      let trips = $tone_trips + 1
+      set tone_trips = "$&trips"
+    end
+  end
+  alter @vdd[sin] = [ $nominal_supply 0 10meg 0 ]
+  let tone_margin_mv = $tone_margin
+  let tone_trips = $tone_trips
+  print tone_margin_mv tone_trips
 end
 
 * bisection on the drive
@@ -177,37 +205,6 @@ else
   let trip_mv = ($low_swing + $high_swing)/2*1e3
   let trip_ratio = trip_mv/($nominal*1e3)
   print trip_mv trip_ratio
-end
-
-* quiet tanks under a 20 mVpp supply tone, strobed at four phases of it
-* The reset brings back the deck's tones and clears the stop.
-if quiet_runs > 0
-  alterparam tone_peak=10m
-  set tone_trips = 0
-  set tone_margin = 1e3
-  foreach delay 5n 30n 55n 80n
-    alterparam tone_delay = $delay
-    reset
-    tran 1n 205n
-    meas tran detected_tone find v(det) at=183n
-    meas tran threshold_tone find v(thr) at=183n
-    meas tran level_tone find v(osc) at=203n
-    meas tran rail_tone find v(vdd) at=203n
-    let phase_margin = (threshold_tone - detected_tone)*1e3
-    if phase_margin lt $tone_margin
-      set tone_margin = "$&phase_margin"
-    end
-    if (level_tone gt 0.1*rail_tone) and (level_tone lt 0.9*rail_tone)
-      echo "error: the verdict under the tone at $delay is not a logic level"
-    end
-    if level_tone gt rail_tone/2
-      let trips = $tone_trips + 1
-      set tone_trips = "$&trips"
-    end
-  end
-  let tone_margin_mv = $tone_margin
-  let tone_trips = $tone_trips
-  print tone_margin_mv tone_trips
 end
 .endc
 

@@ -8,18 +8,17 @@ from qtank import ngspice
 STEP_MV = 25 / 64
 
 # Stand-ins for the detector: each tank is the tone current into 120.5 ohm, so the
-# swing that the deck reads is the drive, and the verdict is high once the swing's
-# peak has passed a set level. Steps of 10 ps, forced by a clock, keep the reading
-# exact. The previous trial's tone goes to a spare node.
+# swing that the deck reads is the drive, and the verdict is high once the tone's
+# energy, integrated over its 35 ns, passes that of a set swing. Steps of 10 ps,
+# forced by a clock, keep both exact. The previous trial's tone goes to a spare
+# node.
 TOY = """toy detector that trips above a set swing
 .param vdd=1.2
 .param swing=0
-.param tone_peak=0
-.param tone_delay=0
 .param trip={trip}
 .param quiet_runs={quiet}
 .csparam quiet_runs = {{quiet_runs}}
-Vdd vdd 0 dc {{vdd}} sin({{vdd}} {{tone_peak}} 10meg {{tone_delay}})
+Vdd vdd 0 dc {{vdd}} sin({{vdd}} 0 10meg 0)
 Vclock clock 0 pulse(0 1 0 10p 10p 10p 40p)
 Vtank tank 0 1.19
 Rtank_p tank outp 120.5
@@ -33,11 +32,12 @@ Itone_p 0 outp sin(0 {{swing/120.5}} 2.4g 155n)
 Itone_n 0 outn sin(0 {{swing/120.5}} 2.4g 155n)
 Itone_stop_p 0 outp sin(0 {{-swing/120.5}} 2.4g 190n)
 Itone_stop_n 0 outn sin(0 {{-swing/120.5}} 2.4g 190n)
-Bpeak 0 peak i = 1e-3*max(v(outp) - 1.19 - v(peak), 0)
-Cpeak peak 0 1f
+Benergy 0 energy i = (v(outp) - 1.19)^2
+Cenergy energy 0 1n
+Renergy energy 0 1e15
 Vdet det 0 dc 0.869
 Vthr thr 0 dc 0.876
-Bosc osc 0 v = v(peak) > trip ? vdd : 0
+Bosc osc 0 v = v(energy) > trip*trip/2*35 ? vdd : 0
 {control}
 .end
 """
