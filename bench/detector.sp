@@ -128,14 +128,13 @@ end
 * ends on the same step as a bisection over the whole grid.
 * Plain variables carry the search from run to run, because every tran starts a
 * new plot and vectors made by let stay behind in the old one.
-* Every trial is a run of its own from the operating point, because the
-* comparator's tail node still holds a previous strobe 150 ns later and moves the
-* trip (note "Detector bench cost"). The trials leave out the previous trial's
-* tone and set the drive with alter instead of reloading the deck.
-* They stop at the tone's start, so that the solver takes the tone from its first
-* cycle instead of stepping over it for a few ns. After the quiet runs ngspice
-* warns that this stop lies in the past and is ignored, but it holds for every
-* later tran.
+* Every trial is a run of its own from the operating point, because 150 ns after
+* a strobe the comparator's tail node has not recovered and the comparator trips
+* sooner (note "Detector bench cost"). The trials set the drive with alter instead
+* of reloading the deck, and they leave out the previous trial's tone.
+* Each trial stops at its tone's start, a breakpoint, so that the solver takes the
+* tone from its first cycle. After the quiet runs ngspice warns that this stop lies
+* in the past and is ignored, but it holds for every later tran.
 alter @iprevious_p[sin] = [ 0 0 2.4g 50n ]
 alter @iprevious_n[sin] = [ 0 0 2.4g 50n ]
 alter @istop_p[sin] = [ 0 0 2.4g 60n ]
