@@ -8,11 +8,8 @@ detector and comparator trip swing
 .param quiet_runs = 1
 
 .param swing=0
-.param tone_peak=0
-.param tone_delay=0
-
-* supply with a 10 MHz tone, and reference
-Vdd vdd 0 dc {vdd} sin({vdd} {tone_peak} 10meg {tone_delay})
+* supply, with a 10 MHz tone in four of the quiet runs, and reference
+Vdd vdd 0 dc {vdd} sin({vdd} 0 10meg 0)
 Iref 0 iref 50u
 Rref iref 0 1meg
 Cref iref 0 1p
@@ -41,8 +38,8 @@ Ipair_p outp 0 pulse(1.7m 0 85n 1n 1n 49n 1)
 Ipair_n outn 0 pulse(1.7m 0 85n 1n 1n 49n 1)
 
 * tones in phase on both tanks, as the common mode that the search finds
-* The previous trial ends oscillating at 150 mV, stopped after exactly 24 cycles,
-* so that the quench has to clear a tripped detector.
+* In the quiet runs a previous trial ends oscillating at 150 mV, stopped after
+* exactly 24 cycles, so that the quench has to clear a tripped detector.
 Iprevious_p 0 outp sin(0 {150m/120.5} 2.4g 50n)
 Iprevious_n 0 outn sin(0 {150m/120.5} 2.4g 50n)
 Istop_p 0 outp sin(0 {-150m/120.5} 2.4g 60n)
@@ -52,7 +49,7 @@ Istop_n 0 outn sin(0 {-150m/120.5} 2.4g 60n)
 * the hold and the gain stages' couplings settle within a few ns and the carrier's
 * cycles set the cost of every run. It stops 5 ns after the strobe, after exactly
 * 84 cycles. The comparator has decided by then, although osc rises only 5 to 10 ns
-* after the strobe.
+* after the strobe. The trials set these amplitudes with alter.
 Itone_p 0 outp sin(0 {swing/120.5} 2.4g 155n)
 Itone_n 0 outn sin(0 {swing/120.5} 2.4g 155n)
 Itone_stop_p 0 outp sin(0 {-swing/120.5} 2.4g 190n)
@@ -85,13 +82,42 @@ set nominal = 12.5e-3
 
 * quiet tanks
 if quiet_runs > 0
-  alterparam swing=0
-  reset
   tran 1n 205n
   meas tran detected find v(det) at=183n
   meas tran threshold find v(thr) at=183n
   let margin_mv = (threshold - detected)*1e3
   print margin_mv
+end
+
+* quiet tanks under a 20 mVpp supply tone, strobed at four phases of it
+if quiet_runs > 0
+  let nominal_supply = @vdd[dc]
+  set nominal_supply = "$&nominal_supply"
+  set tone_trips = 0
+  set tone_margin = 1e3
+  foreach delay 5n 30n 55n 80n
+    alter @vdd[sin] = [ $nominal_supply 10m 10meg $delay ]
+    tran 1n 205n
+    meas tran detected_tone find v(det) at=183n
+    meas tran threshold_tone find v(thr) at=183n
+    meas tran level_tone find v(osc) at=203n
+    meas tran rail_tone find v(vdd) at=203n
+    let phase_margin = (threshold_tone - detected_tone)*1e3
+    if phase_margin lt $tone_margin
+      set tone_margin = "$&phase_margin"
+    end
+    if (level_tone gt 0.1*rail_tone) and (level_tone lt 0.9*rail_tone)
+      echo "error: the verdict under the tone at $delay is not a logic level"
+    end
+    if level_tone gt rail_tone/2
+      let trips = $tone_trips + 1
+      set tone_trips = "$&trips"
+    end
+  end
+  alter @vdd[sin] = [ $nominal_supply 0 10meg 0 ]
+  let tone_margin_mv = $tone_margin
+  let tone_trips = $tone_trips
+  print tone_margin_mv tone_trips
 end
 
 * bisection on the drive
@@ -102,6 +128,18 @@ end
 * ends on the same step as a bisection over the whole grid.
 * Plain variables carry the search from run to run, because every tran starts a
 * new plot and vectors made by let stay behind in the old one.
+* Every trial is a run of its own from the operating point, because 150 ns after
+* a strobe the comparator's tail node has not recovered and the comparator trips
+* sooner (note "Detector bench cost"). The trials set the drive with alter instead
+* of reloading the deck, and they leave out the previous trial's tone.
+* Each trial stops at its tone's start, a breakpoint, so that the solver takes the
+* tone from its first cycle. After the quiet runs ngspice warns that this stop lies
+* in the past and is ignored, but it holds for every later tran.
+alter @iprevious_p[sin] = [ 0 0 2.4g 50n ]
+alter @iprevious_n[sin] = [ 0 0 2.4g 50n ]
+alter @istop_p[sin] = [ 0 0 2.4g 60n ]
+alter @istop_n[sin] = [ 0 0 2.4g 60n ]
+stop when time = 155n
 set low = 16
 set high = 48
 set low_known = 0
@@ -121,10 +159,14 @@ repeat 10
     end
     set next = "$&next"
     let drive = $next*2*$nominal/64
-    alterparam swing = $&drive
+    let current = drive/120.5
+    alter @itone_p[sin] = [ 0 $&current 2.4g 155n ]
+    alter @itone_n[sin] = [ 0 $&current 2.4g 155n ]
+    alter @itone_stop_p[sin] = [ 0 -$&current 2.4g 190n ]
+    alter @itone_stop_n[sin] = [ 0 -$&current 2.4g 190n ]
     set drive = "$&drive"
-    reset
     tran 1n 205n
+    resume
     meas tran level find v(osc) at=203n
     meas tran supply find v(vdd) at=203n
     meas tran mean avg v(outp) from=160n to=180n
@@ -162,37 +204,6 @@ else
   let trip_mv = ($low_swing + $high_swing)/2*1e3
   let trip_ratio = trip_mv/($nominal*1e3)
   print trip_mv trip_ratio
-end
-
-* quiet tanks under a 20 mVpp supply tone, strobed at four phases of it
-if quiet_runs > 0
-  alterparam swing=0
-  alterparam tone_peak=10m
-  set tone_trips = 0
-  set tone_margin = 1e3
-  foreach delay 5n 30n 55n 80n
-    alterparam tone_delay = $delay
-    reset
-    tran 1n 205n
-    meas tran detected_tone find v(det) at=183n
-    meas tran threshold_tone find v(thr) at=183n
-    meas tran level_tone find v(osc) at=203n
-    meas tran rail_tone find v(vdd) at=203n
-    let phase_margin = (threshold_tone - detected_tone)*1e3
-    if phase_margin lt $tone_margin
-      set tone_margin = "$&phase_margin"
-    end
-    if (level_tone gt 0.1*rail_tone) and (level_tone lt 0.9*rail_tone)
-      echo "error: the verdict under the tone at $delay is not a logic level"
-    end
-    if level_tone gt rail_tone/2
-      let trips = $tone_trips + 1
-      set tone_trips = "$&trips"
-    end
-  end
-  let tone_margin_mv = $tone_margin
-  let tone_trips = $tone_trips
-  print tone_margin_mv tone_trips
 end
 .endc
 
