@@ -111,3 +111,21 @@ The powers are in dBm into 5 kohm. The figures stay within 0.01 dB and
 0.005 dB/dB, and the transient takes 5.5% fewer steps. A tolerance of 2e-4
 in the windows, tried in the same series, took 10% less CPU but moved the
 IM3 slope to 2.29 dB/dB, so the windows keep 1e-4.
+
+Numerical convergence of the windows
+------------------------------------
+
+The pacer holds the steps of the spectral windows below about 20 ps, and
+the truncation error of the tanks sets them near 11 ps. With the pacer at
+9 GHz instead of 3 GHz, which holds every step below 9 ps (mean 7.7 ps),
+the same bench at tt on commit 0a559e4 (2026-12-25, shared machine) gave
+IM3 at -45 dBm a tone of -85.57 dBm against -83.49 dBm, at -40 dBm -72.11
+against -71.61 dBm, an IM3 slope of 2.69 against 2.37 dB/dB, a fundamental
+slope of 0.942 against 0.945 dB/dB and a floor 8 dB lower. The fundamentals
+stayed within 0.03 dB. The IM3 figures of this bench are therefore not
+converged by 2 dB at the lower level, and the intercept read from them is
+uncertain by about 1 dB. The run took 95,147 steps (25,448 rejected), 21%
+more than with the 3 GHz pacer, so the bench keeps the 3 GHz pacer in CI and
+the stretch row stays unmet with this caveat. The supply_tone bench with the
+same 9 GHz pacer gave a sideband of -41.044 dBc against -41.079 dBc at tt,
+so its figure is converged within 0.04 dB.
