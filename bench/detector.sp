@@ -132,6 +132,10 @@ end
 * a strobe the comparator's tail node has not recovered and the comparator trips
 * sooner (note "Detector bench cost"). The trials set the drive with alter instead
 * of reloading the deck, and they leave out the previous trial's tone.
+* Without that tone the first quench cycle clears nothing, so the trials start in
+* the operating point's quench-high state and release at 30 ns. Tail, release,
+* tone, strobe and the tone's stop keep their spacing, 80 ns earlier than in the
+* quiet runs, whose sources stay as written.
 * Each trial stops at its tone's start, a breakpoint, so that the solver takes the
 * tone from its first cycle. After the quiet runs ngspice warns that this stop lies
 * in the past and is ignored, but it holds for every later tran.
@@ -139,7 +143,13 @@ alter @iprevious_p[sin] = [ 0 0 2.4g 50n ]
 alter @iprevious_n[sin] = [ 0 0 2.4g 50n ]
 alter @istop_p[sin] = [ 0 0 2.4g 60n ]
 alter @istop_n[sin] = [ 0 0 2.4g 60n ]
-stop when time = 155n
+let supply_level = @vdd[dc]
+set supply_level = "$&supply_level"
+alter @vquench[pwl] = [ 0 $supply_level 30n $supply_level 30.3n 0 ]
+alter @ipair_p[pulse] = [ 1.7m 0 5n 1n 1n 49n 1 ]
+alter @ipair_n[pulse] = [ 1.7m 0 5n 1n 1n 49n 1 ]
+alter @vstrobe[pulse] = [ 0 $supply_level 105n 0.3n 0.3n 49.7n 1 ]
+stop when time = 75n
 set low = 16
 set high = 48
 set low_known = 0
@@ -160,18 +170,18 @@ repeat 10
     set next = "$&next"
     let drive = $next*2*$nominal/64
     let current = drive/120.5
-    alter @itone_p[sin] = [ 0 $&current 2.4g 155n ]
-    alter @itone_n[sin] = [ 0 $&current 2.4g 155n ]
-    alter @itone_stop_p[sin] = [ 0 -$&current 2.4g 190n ]
-    alter @itone_stop_n[sin] = [ 0 -$&current 2.4g 190n ]
+    alter @itone_p[sin] = [ 0 $&current 2.4g 75n ]
+    alter @itone_n[sin] = [ 0 $&current 2.4g 75n ]
+    alter @itone_stop_p[sin] = [ 0 -$&current 2.4g 110n ]
+    alter @itone_stop_n[sin] = [ 0 -$&current 2.4g 110n ]
     set drive = "$&drive"
-    tran 1n 205n
+    tran 1n 125n
     resume
-    meas tran level find v(osc) at=203n
-    meas tran supply find v(vdd) at=203n
-    meas tran mean avg v(outp) from=160n to=180n
+    meas tran level find v(osc) at=123n
+    meas tran supply find v(vdd) at=123n
+    meas tran mean avg v(outp) from=80n to=100n
     let ripple = (v(outp) - mean)^2
-    meas tran power avg ripple from=160n to=180n
+    meas tran power avg ripple from=80n to=100n
     let amplitude = sqrt(2*power)
     if (level gt 0.1*supply) and (level lt 0.9*supply)
       echo "error: the verdict at $drive is not a logic level"

@@ -8,10 +8,10 @@ from qtank import ngspice
 STEP_MV = 25 / 64
 
 # Stand-ins for the detector: each tank is the tone current into 120.5 ohm, so the
-# swing that the deck reads is the drive, and the verdict is high once the tone's
-# energy, integrated over its 35 ns, passes that of a set swing. Steps of 10 ps,
-# forced by a clock, keep both exact. The previous trial's tone goes to a spare
-# node.
+# swing that the deck reads is the drive, and the verdict goes high at the strobe
+# once the tone's energy, integrated over its 35 ns while quench is low, passes
+# that of a set swing. Steps of 10 ps, forced by a clock, keep both exact. The
+# previous trial's tone and the tail go to a spare node.
 TOY = """toy detector that trips above a set swing
 .param vdd=1.2
 .param swing=0
@@ -27,17 +27,21 @@ Iprevious_p 0 spare sin(0 {{150m/120.5}} 2.4g 50n)
 Iprevious_n 0 spare sin(0 {{150m/120.5}} 2.4g 50n)
 Istop_p 0 spare sin(0 {{-150m/120.5}} 2.4g 60n)
 Istop_n 0 spare sin(0 {{-150m/120.5}} 2.4g 60n)
+Ipair_p spare 0 pulse(1.7m 0 85n 1n 1n 49n 1)
+Ipair_n spare 0 pulse(1.7m 0 85n 1n 1n 49n 1)
 Rspare spare 0 1
+Vquench quench 0 pwl(0 {{vdd}} 20n {{vdd}} 20.3n 0 60n 0 60.3n {{vdd}} 110n {{vdd}} 110.3n 0)
+Vstrobe strobe 0 pulse(0 {{vdd}} 185n 0.3n 0.3n 49.7n 1)
 Itone_p 0 outp sin(0 {{swing/120.5}} 2.4g 155n)
 Itone_n 0 outn sin(0 {{swing/120.5}} 2.4g 155n)
 Itone_stop_p 0 outp sin(0 {{-swing/120.5}} 2.4g 190n)
 Itone_stop_n 0 outn sin(0 {{-swing/120.5}} 2.4g 190n)
-Benergy 0 energy i = (v(outp) - 1.19)^2
+Benergy 0 energy i = v(quench) < 0.6 ? (v(outp) - 1.19)^2 : 0
 Cenergy energy 0 1n
 Renergy energy 0 1e15
 Vdet det 0 dc 0.869
 Vthr thr 0 dc 0.876
-Bosc osc 0 v = v(energy) > trip*trip/2*35 ? vdd : 0
+Bosc osc 0 v = v(strobe) > 0.6 && v(energy) > trip*trip/2*35 ? vdd : 0
 {control}
 .end
 """
