@@ -55,21 +55,6 @@ Itone_n 0 outn sin(0 {swing/120.5} 2.4g 155n)
 Itone_stop_p 0 outp sin(0 {-swing/120.5} 2.4g 190n)
 Itone_stop_n 0 outn sin(0 {-swing/120.5} 2.4g 190n)
 
-* step pacer for the trials' tone
-* Two sines in quadrature, on capacitors of their own biased to 1 V, hold the
-* steps on the tone at about 38 ps, near the shortest that the tanks ask for, so
-* that steps no longer grow into rejections. They stop after exactly 105 cycles.
-* The trials set their amplitude with alter, and the quiet runs leave it at 0.
-Vpace pace_bias 0 1
-Ipace_sin 0 pace_sin sin(0 0 3g 75n)
-Rpace_sin pace_bias pace_sin 1k
-Cpace_sin pace_sin 0 1p
-Ipace_cos 0 pace_cos sin(0 0 3g {75n - 0.25/3g})
-Rpace_cos pace_bias pace_cos 1k
-Cpace_cos pace_cos 0 1p
-Ipace_sin_stop 0 pace_sin sin(0 0 3g 110n)
-Ipace_cos_stop 0 pace_cos sin(0 0 3g {110n - 0.25/3g})
-
 * logic edges through the IP's buffers, quench high from the start as in reset
 Vquench quench_source 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 60n 0 60.3n {vdd} 110n {vdd} 110.3n 0)
 Rquench quench_source quench_pin 200
@@ -164,12 +149,6 @@ alter @vquench[pwl] = [ 0 $supply_level 30n $supply_level 30.3n 0 ]
 alter @ipair_p[pulse] = [ 1.7m 0 5n 1n 1n 49n 1 ]
 alter @ipair_n[pulse] = [ 1.7m 0 5n 1n 1n 49n 1 ]
 alter @vstrobe[pulse] = [ 0 $supply_level 105n 0.3n 0.3n 49.7n 1 ]
-let pace_cos_start = 75n - 0.25/3g
-let pace_cos_stop = 110n - 0.25/3g
-alter @ipace_sin[sin] = [ 0 3m 3g 75n ]
-alter @ipace_cos[sin] = [ 0 3m 3g $&pace_cos_start ]
-alter @ipace_sin_stop[sin] = [ 0 -3m 3g 110n ]
-alter @ipace_cos_stop[sin] = [ 0 -3m 3g $&pace_cos_stop ]
 stop when time = 75n
 set low = 16
 set high = 48
