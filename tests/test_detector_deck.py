@@ -59,6 +59,10 @@ def search(tmp_path, trip, quiet=1, toy=TOY):
     return figures, runs, log
 
 
+def errors(log):
+    return [line for line in log.splitlines() if any(pattern.search(line) for pattern in ngspice.ERROR_PATTERNS)]
+
+
 @pytest.mark.parametrize("trip, low, trials", [
     (13.5e-3, 34, 5),
     (6.3e-3, 16, 6),
@@ -67,7 +71,8 @@ def search(tmp_path, trip, quiet=1, toy=TOY):
     (19.0e-3, 48, 10),
 ])
 def test_trip_search_ends_on_the_step_of_a_whole_bisection(tmp_path, trip, low, trials):
-    figures, runs, _ = search(tmp_path, trip)
+    figures, runs, log = search(tmp_path, trip)
+    assert errors(log) == []
     assert runs == trials + 5
     assert float(figures["trip_mv"]) == pytest.approx((low + 0.5) * STEP_MV, abs=0.01)
     assert float(figures["trip_ratio"]) == pytest.approx((low + 0.5) * STEP_MV / 12.5, abs=1e-3)
@@ -90,5 +95,4 @@ def test_a_mismatch_sample_runs_the_trip_search_alone(tmp_path):
 def test_the_search_fails_without_a_tone_source(tmp_path):
     toy = TOY.replace("Itone_stop_p 0 outp sin(0 {{-swing/120.5}} 2.4g 190n)", "Rtone_stop_p 0 outp 1meg")
     _, _, log = search(tmp_path, 13.5e-3, toy=toy)
-    failed = [line for line in log.splitlines() if any(pattern.search(line) for pattern in ngspice.ERROR_PATTERNS)]
-    assert "Error: no such device or model name itone_stop_p" in failed
+    assert "Error: no such device or model name itone_stop_p" in errors(log)
