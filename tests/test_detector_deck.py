@@ -8,10 +8,10 @@ from qtank import ngspice
 STEP_MV = 25 / 64
 
 # Stand-ins for the detector: each tank is the tone current into 120.5 ohm, so the
-# swing that the deck reads is the drive, and the verdict is high once the tone's
-# energy, integrated over its 35 ns, passes that of a set swing. Steps of 10 ps,
-# forced by a clock, keep both exact. The previous trial's tone goes to a spare
-# node.
+# swing that the deck reads is the drive, and the verdict goes high at the strobe
+# once the tone's energy, integrated over its 35 ns while quench is low, passes
+# that of a set swing. Steps of 10 ps, forced by a clock, keep both exact. The
+# previous trial's tone and the tail go to a spare node.
 TOY = """toy detector that trips above a set swing
 .param vdd=1.2
 .param swing=0
@@ -27,17 +27,21 @@ Iprevious_p 0 spare sin(0 {{150m/120.5}} 2.4g 50n)
 Iprevious_n 0 spare sin(0 {{150m/120.5}} 2.4g 50n)
 Istop_p 0 spare sin(0 {{-150m/120.5}} 2.4g 60n)
 Istop_n 0 spare sin(0 {{-150m/120.5}} 2.4g 60n)
+Ipair_p spare 0 pulse(1.7m 0 85n 1n 1n 49n 1)
+Ipair_n spare 0 pulse(1.7m 0 85n 1n 1n 49n 1)
 Rspare spare 0 1
+Vquench quench 0 pwl(0 {{vdd}} 20n {{vdd}} 20.3n 0 60n 0 60.3n {{vdd}} 110n {{vdd}} 110.3n 0)
+Vstrobe strobe 0 pulse(0 {{vdd}} 185n 0.3n 0.3n 49.7n 1)
 Itone_p 0 outp sin(0 {{swing/120.5}} 2.4g 155n)
 Itone_n 0 outn sin(0 {{swing/120.5}} 2.4g 155n)
 Itone_stop_p 0 outp sin(0 {{-swing/120.5}} 2.4g 190n)
 Itone_stop_n 0 outn sin(0 {{-swing/120.5}} 2.4g 190n)
-Benergy 0 energy i = (v(outp) - 1.19)^2
+Benergy 0 energy i = v(quench) < 0.6 ? (v(outp) - 1.19)^2 : 0
 Cenergy energy 0 1n
 Renergy energy 0 1e15
 Vdet det 0 dc 0.869
 Vthr thr 0 dc 0.876
-Bosc osc 0 v = v(energy) > trip*trip/2*35 ? vdd : 0
+Bosc osc 0 v = v(strobe) > 0.6 && v(energy) > trip*trip/2*35 ? vdd : 0
 {control}
 .end
 """
@@ -55,6 +59,10 @@ def search(tmp_path, trip, quiet=1, toy=TOY):
     return figures, runs, log
 
 
+def errors(log):
+    return [line for line in log.splitlines() if any(pattern.search(line) for pattern in ngspice.ERROR_PATTERNS)]
+
+
 @pytest.mark.parametrize("trip, low, trials", [
     (13.5e-3, 34, 5),
     (6.3e-3, 16, 6),
@@ -63,7 +71,8 @@ def search(tmp_path, trip, quiet=1, toy=TOY):
     (19.0e-3, 48, 10),
 ])
 def test_trip_search_ends_on_the_step_of_a_whole_bisection(tmp_path, trip, low, trials):
-    figures, runs, _ = search(tmp_path, trip)
+    figures, runs, log = search(tmp_path, trip)
+    assert errors(log) == []
     assert runs == trials + 5
     assert float(figures["trip_mv"]) == pytest.approx((low + 0.5) * STEP_MV, abs=0.01)
     assert float(figures["trip_ratio"]) == pytest.approx((low + 0.5) * STEP_MV / 12.5, abs=1e-3)
@@ -86,5 +95,4 @@ def test_a_mismatch_sample_runs_the_trip_search_alone(tmp_path):
 def test_the_search_fails_without_a_tone_source(tmp_path):
     toy = TOY.replace("Itone_stop_p 0 outp sin(0 {{-swing/120.5}} 2.4g 190n)", "Rtone_stop_p 0 outp 1meg")
     _, _, log = search(tmp_path, 13.5e-3, toy=toy)
-    failed = [line for line in log.splitlines() if any(pattern.search(line) for pattern in ngspice.ERROR_PATTERNS)]
-    assert "Error: no such device or model name itone_stop_p" in failed
+    assert "Error: no such device or model name itone_stop_p" in errors(log)
