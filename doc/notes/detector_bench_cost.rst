@@ -2,18 +2,24 @@ Detector bench cost
 ===================
 
 The detector testbench runs every trial of the trip search as a transient of
-its own, 205 ns from the operating point, as before. The deck is now read
-and expanded once for the whole bench run. Each trial sets its drive with
-``alter`` on the four tone sources instead of ``alterparam`` and ``reset``,
-and the supply-tone runs set the supply's sine in the same way. The trials
-leave out the 150 mV tone of a previous trial, which the quiet runs keep,
-and every trial stops at 155 ns, where its tone starts, before it resumes.
-The quiet runs compute exactly what they computed before.
+its own from the operating point. The deck is read and expanded once for
+the whole bench run, and each trial sets its drive and its source timings
+with ``alter`` instead of ``alterparam`` and ``reset``. The quiet runs come
+first and keep the former schedule: a previous trial that ends oscillating
+at 150 mV, its quench, the release at 110 ns and the strobe at 185 ns. The
+trials leave out that previous trial. They start in the quench-high state,
+release at 30 ns, start the tone at 75 ns, strobe at 105 ns and end at
+125 ns, so that release, tone and strobe keep their spacing. Every trial
+stops at its tone's start, a breakpoint, before it resumes. The quiet runs
+and the supply-tone runs compute exactly what they computed before.
 
-A mismatch sample of five trials now takes about 26% fewer Newton
-iterations and about 30% less CPU, and a corner about 16% fewer iterations.
-The bench's CPU is therefore not halved. The trials' own tones set most of
-what remains, and the quiet runs keep their cost.
+A mismatch sample of five trials now takes about a third fewer Newton
+iterations than the deck that reloaded itself for every trial, and a corner
+about a fifth fewer. The bench's CPU is therefore not halved. The trials'
+own tones set most of what remains, and the quiet runs keep their cost. The
+sections below follow the two steps in the order in which they were taken,
+and the earlier ones describe the schedule of the first step, with the
+tone at 155 ns.
 
 Cost of a trial
 ---------------
