@@ -48,8 +48,8 @@ qtank with its calibration logic, from power-up through calibration, idle, burst
 * two tones, each at peak emf pair_first_emf, then pair_second_emf from pair_step
 .param pair_first_emf = 0
 .param pair_second_emf = 0
-.param pair_low_hz = 2.395g
-.param pair_high_hz = 2.405g
+.param pair_low_hz = 2.39g
+.param pair_high_hz = 2.41g
 .param pair_on = 0
 .param pair_step = 0
 .param pair_off = 0

@@ -24,10 +24,12 @@ SPECTRAL_LEAD = 20e-9
 # already rises only 0.90 dB/dB and IM3 2.43 dB/dB (note: the two-tone levels)
 TWO_TONE_LEVELS_DBM = [-45.0, -40.0]
 
-# Empty bins read the transient's numerical floor. Every product of the tones
-# and of the 20 MHz logic ripple lies an odd multiple of 5 MHz from 2.4 GHz,
-# so bins at even multiples stay empty.
-TWO_TONE_EMPTY_HZ = [2.38e9, 2.39e9, 2.41e9, 2.42e9]
+# The tones lie 10 MHz either side of 2.4 GHz. Every product of the tones
+# and of the 20 MHz logic ripple then lies an odd multiple of 10 MHz from
+# 2.4 GHz, so bins at even multiples stay empty and read the transient's
+# numerical floor.
+TWO_TONE_HZ = [2.39e9, 2.41e9]
+TWO_TONE_EMPTY_HZ = [2.36e9, 2.38e9, 2.42e9, 2.44e9]
 BURST_EMF_V = 5e-3
 
 DRAWN_CELLS = ["qtank_input_pair", "qtank_gm_pair"]
@@ -229,18 +231,18 @@ def band_edges(corner):
 
 
 def two_tone(corner):
-    """Two tones at 2.395 and 2.405 GHz after calibration, at two levels."""
+    """Two tones at 2.39 and 2.41 GHz after calibration, at two levels."""
     sweep = tank.Sweep()
     prediction = predict(corner, sweep)
     chosen, damping = band_choice(corner, sweep, prediction)
-    # two periods of the tone spacing and four of the clock, in 5 MHz bins
-    window = 200e-9
+    # two periods of the tone spacing and of the clock, in 10 MHz bins
+    window = 100e-9
     settle = 50e-9
     # The second level's settle runs under the spectral step control. Half a
     # clock period is over 15 time constants of the tank's envelope.
     step_settle = 25e-9
     levels = TWO_TONE_LEVELS_DBM
-    tones = [2.395e9, 2.405e9]
+    tones = TWO_TONE_HZ
     products = [2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]
     schedule = Schedule(tail=settle + window + step_settle + window, powered=True)
     start = schedule.idle_end

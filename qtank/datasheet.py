@@ -805,7 +805,7 @@ def stretch_section(sources):
              "The stretch rows gate nothing. The band edges bench calibrates at the band whose peak lies",
              "nearest 2.3 GHz and reads the gain there, then does the same at 2.5 GHz (at least 12 dB each).",
              "The two-tone bench",
-             "calibrates, then applies tones at 2.395 and 2.405 GHz at two levels, and gives IIP3 only when",
+             "calibrates, then applies tones at 2.39 and 2.41 GHz at two levels, and gives IIP3 only when",
              "the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand above the",
              "transient's numerical floor; otherwise it prints its slopes and no IIP3.", ""]
     for bench, figures_wanted in STRETCH_FIGURES.items():

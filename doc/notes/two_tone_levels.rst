@@ -2,7 +2,8 @@ The two-tone levels
 ===================
 
 The stretch row iip3 asks for the input intercept from a two-tone test at
-typical, with tones at 2.395 and 2.405 GHz after calibration. The bench
+typical, with two tones after calibration, now at 2.39 and 2.41 GHz (at
+2.395 and 2.405 GHz in the runs before the section Tone spacing). The bench
 prints an intercept only when both tones' levels lie in the linear region:
 the fundamental rises 1 dB/dB within 0.1 and IM3 3 dB/dB within 0.3, with
 IM3 at least 20 dB above the transient's numerical floor (read in empty bins
@@ -129,3 +130,43 @@ more than with the 3 GHz pacer, so the bench keeps the 3 GHz pacer in CI and
 the stretch row stays unmet with this caveat. The supply_tone bench with the
 same 9 GHz pacer gave a sideband of -41.044 dBc against -41.079 dBc at tt,
 so its figure is converged within 0.04 dB.
+
+Tone spacing
+------------
+
+The tones now lie 20 MHz apart, at 2.39 and 2.41 GHz, and each level is read
+over 100 ns, two periods of the spacing and of the clock, in 10 MHz bins.
+The products of the tones and of the 20 MHz logic ripple then lie an odd
+multiple of 10 MHz from 2.4 GHz (IM3 at 2.37 and 2.43 GHz), and the empty
+bins sit at 2.36, 2.38, 2.42 and 2.44 GHz. With 10 MHz spacing the products
+lay an odd multiple of 5 MHz away and needed 200 ns windows, and the
+spectral windows cost more than the calibration. In both forms the lower
+IM3 product coincides with a ripple sideband of a tone (2.385 GHz was
+2.405 GHz less 20 MHz, 2.37 GHz is 2.39 GHz less 20 MHz).
+
+The same bench at tt on the circuits of commit c093640
+(``signoff sim signoff/qtank.toml two_tone --corner tt``, 2026-12-25,
+machine otherwise idle) gave:
+
+==========================  ==================  =======  =======  ========  ========  ========
+Tones, windows              Steps (rejected)    Fund.    IM3      IM3 at    Floor at  Transient
+                                                slope    slope    -45 dBm   -45 dBm   CPU s
+==========================  ==================  =======  =======  ========  ========  ========
+2.395/2.405 GHz, 200 ns     93,478 (16,586)     0.9447   2.374    -83.49    -124.54   352 [1]
+2.39/2.41 GHz, 100 ns       70,325 (11,557)     0.9455   2.390    -83.90    -109.45   261
+==========================  ==================  =======  =======  ========  ========  ========
+
+[1] the run of 50 and 25 ns settles above, on a loaded machine; the
+clean-clone CI run of commit c093640 gave the same steps in 410 s.
+
+The spectral part fell from 53,581 to 30,433 steps. The fundamentals moved
+by 0.03 dB and IM3 by 0.4 dB, which the products' distance from the centre
+(30 MHz against 15 MHz) and the unconverged IM3 above can each explain. The
+empty bins no longer read the numerical floor alone. At 2.38 and 2.42 GHz
+they read -132.5 and -132.8 dBm at -45 dBm a tone, but at 2.36, 2.40 and
+2.44 GHz about -110 dBm at both levels, and so do 2.34 and 2.46 GHz. These
+are harmonics of the 20 MHz logic activity on the differential output,
+which the former bins between the harmonics did not see. The floor that the
+bench takes is the largest empty bin, so IM3 now stands 25.5 dB above it
+against 40.7 dB, still above the 20 dB that the intercept needs. The
+stretch row stays unmet on its slopes.
