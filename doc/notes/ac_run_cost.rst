@@ -170,3 +170,16 @@ The AC runs of the spec check in the clean-clone CI run of commit 4ac654f
 took 2,003 s of CPU (ac_cpu_s summed over its 47 runs), and 2,341 s with
 the planted faults. After/before ratios of 0.42 to 0.50 in the runs above
 put them near 1,000 s, an estimate that no whole CI run has checked.
+
+Other operating-point paths
+---------------------------
+
+Two other paths to the operating point were tried on the damping deck of
+the dac bench at tt (band 8, codes 0 to 28 by 4, 16 AC runs, ``ngspice -b``
+on commit 0a559e4, 2026-12-25), each against the deck as it is. Source
+stepping in place of gmin stepping (``gminsteps=0``) took 3.3 s against
+4.7 s, and dynamic gmin stepping with a factor of 3 took 4.8 s. Both gave
+other operating points at some codes: the written responses differed from
+the deck's by up to 90% and 0.56%. With the comparator's latch free to rest
+either way (signoff/pending, comparator_latch_dc_state), the path decides
+the solution, so the deck keeps its path.
