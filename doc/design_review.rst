@@ -233,7 +233,9 @@ README.
        0.84 to 1.49. With the gain stage ahead of the followers (note: a
        gain stage ahead of the oscillation detector) and its replica path
        the nominal is 12.5 mV of tank swing and the 30 seeds give 0.60 to
-       1.41.
+       1.41. With the trip search's tone started on a breakpoint (note:
+       detector bench cost) they give 0.63 to 1.42 in the run named in the
+       README.
    * - DAC recovery
      - The DAC reference recovered from a quench in about 30 ns while the
        kick came 25 ns after the release.
@@ -449,13 +451,18 @@ of that CI run was valid.
        alone (note: searches), the powered start of the benches after
        calibration and of the mismatch samples (note: powered start), the
        faults aimed at AC rows (coupling_too_low at dac_threshold_code,
-       input_short_dropped at the new row input_short_isolation). The
-       calibrated transient itself was studied again and kept (note:
-       transient step control, section The final circuit).
-     - The clean-clone CI run of commit 4ac654f
-       took 28 min of wall time. Its spec check summed 54.7 units of the
-       reference job (49.5 of its own tt calibrated transient, against 71
-       before), its longest runs were 2.27 units (two_tone) and 2.23
-       (band_edges at ff_cold), and the longest fault 1.23 units
-       (coupling_too_low). The bars of 40, 2 and 1 units are not met and
-       stand in signoff/pending (README, section CI time).
+       input_short_dropped at the new row input_short_isolation), AC runs
+       that set the pins with ``alter`` (note: cost of the AC runs),
+       detector trials without reloads and without the previous trial
+       (note: detector bench cost) and two-tone windows of 100 ns (note:
+       two-tone levels). The calibrated transient itself was studied
+       again and kept (note: transient step control, section The final
+       circuit).
+     - The clean-clone CI run of commit 6ee2143 took 20 min of wall
+       time. Its spec check summed 40.4 units of the reference job
+       (46.6 for the same work in the run of commit c093640 an hour
+       earlier), its longest run was 1.53 units (band_edges) and its
+       longest fault 0.39 units (coupling_too_low). The bars of 2 and 1
+       units are met; the bar of 40 is not, and stands in
+       signoff/pending with the attempts in the note on the CI time
+       budget (README, section CI time).

@@ -26,8 +26,8 @@ TWO_TONE_LEVELS_DBM = [-45.0, -40.0]
 
 # The tones lie 10 MHz either side of 2.4 GHz. Every product of the tones
 # and of the 20 MHz logic ripple then lies an odd multiple of 10 MHz from
-# 2.4 GHz, so bins at even multiples stay empty and read the transient's
-# numerical floor.
+# 2.4 GHz, and the bins at even multiples hold no product. They read the
+# transient's floor and the logic's own harmonics (note: the two-tone levels).
 TWO_TONE_HZ = [2.39e9, 2.41e9]
 TWO_TONE_EMPTY_HZ = [2.36e9, 2.38e9, 2.42e9, 2.44e9]
 BURST_EMF_V = 5e-3

@@ -791,7 +791,7 @@ def plot_model_gain(folder, path):
 STRETCH_FIGURES = {
     "band_edges": [("gain_2g3_db", "Gain at 2.3 GHz", "dB"), ("gain_2g5_db", "Gain at 2.5 GHz", "dB")],
     "two_tone": [("fundamental_slope", "Fundamental slope", "dB/dB"), ("im3_slope", "IM3 slope", "dB/dB"),
-                 ("im3_above_floor_db", "IM3 above the numerical floor", "dB"), ("iip3_dbm", "IIP3", "dBm")],
+                 ("im3_above_floor_db", "IM3 above the empty bins", "dB"), ("iip3_dbm", "IIP3", "dBm")],
 }
 
 
@@ -806,8 +806,8 @@ def stretch_section(sources):
              "nearest 2.3 GHz and reads the gain there, then does the same at 2.5 GHz (at least 12 dB each).",
              "The two-tone bench",
              "calibrates, then applies tones at 2.39 and 2.41 GHz at two levels, and gives IIP3 only when",
-             "the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand above the",
-             "transient's numerical floor; otherwise it prints its slopes and no IIP3.", ""]
+             "the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand 20 dB above",
+             "the empty bins between them; otherwise it prints its slopes and no IIP3.", ""]
     for bench, figures_wanted in STRETCH_FIGURES.items():
         # every run of the bench is listed, so that a second run at other tone levels stands beside the first
         rows = []

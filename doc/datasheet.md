@@ -160,8 +160,8 @@ These benches simulate transistor-level schematics alone, with estimated wire lo
 |---|---|---|---|---|---|---|---|
 | dac_reference_ring | Ringing of the constant-gm loop after a 30 mV supply step with a 1 ns edge, transistors | 0 % | 0 % | 0 % | at most 10 % | met | R1 |
 | dac_reference_settle | Constant-gm loop within 2% of its final level after a 30 mV supply step, shorter than the 25 ns from release to kick, transistors | 13.41 ns | 14.97 ns | 16.16 ns | at most 20 ns | met | R1 |
-| detector_trip_spread | Tank swing at which the comparator trips, over its nominal 12.5 mV, at each of 30 fixed mismatch seeds, detector with its gain stages and comparator alone, transistors | 0.5974 |  | 1.417 | 0.5 to 1.5 | met | R1 |
-| detector_trip_level | Tank swing at which the comparator trips, 0.5 to 1.5 times its nominal 12.5 mV, detector with its gain stages and comparator alone, transistors | 10.84 mV | 12.79 mV | 15.94 mV | 6.25 to 18.75 mV | met | R1 |
+| detector_trip_spread | Tank swing at which the comparator trips, over its nominal 12.5 mV, at each of 30 fixed mismatch seeds, detector with its gain stages and comparator alone, transistors | 0.6279 |  | 1.415 | 0.5 to 1.5 | met | R1 |
+| detector_trip_level | Tank swing at which the comparator trips, 0.5 to 1.5 times its nominal 12.5 mV, detector with its gain stages and comparator alone, transistors | 10.83 mV | 12.87 mV | 16.15 mV | 6.25 to 18.75 mV | met | R1 |
 | detector_tone_quiet | Strobes, of four at phases 90 degrees apart of a 20 mVpp 10 MHz supply tone, at which the comparator trips with the tanks quiet, detector with its gain stages and comparator alone, transistors | 0 | 0 | 0 | at most 0 | met | R1 |
 
 ### Model
@@ -257,9 +257,9 @@ The calibration logic, routed by the kit's OpenROAD flow at 20 MHz (`make flow-p
 The stretch rows gate nothing. The band edges bench calibrates at the band whose peak lies
 nearest 2.3 GHz and reads the gain there, then does the same at 2.5 GHz (at least 12 dB each).
 The two-tone bench
-calibrates, then applies tones at 2.395 and 2.405 GHz at two levels, and gives IIP3 only when
-the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand above the
-transient's numerical floor; otherwise it prints its slopes and no IIP3.
+calibrates, then applies tones at 2.39 and 2.41 GHz at two levels, and gives IIP3 only when
+the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand 20 dB above
+the empty bins between them; otherwise it prints its slopes and no IIP3.
 
 | Corner | Gain at 2.3 GHz | Gain at 2.5 GHz | Run |
 |---|---|---|---|
@@ -269,13 +269,13 @@ transient's numerical floor; otherwise it prints its slopes and no IIP3.
 | ff_cold | 13.6 dB | 14.1 dB | R1 |
 | ff_hot | 13.1 dB | 13.5 dB | R1 |
 
-| Corner | Tone levels | Fundamental slope | IM3 slope | IM3 above the numerical floor | IIP3 | Run |
+| Corner | Tone levels | Fundamental slope | IM3 slope | IM3 above the empty bins | IIP3 | Run |
 |---|---|---|---|---|---|---|
-| tt | -45 and -40 dBm | 0.945 dB/dB | 2.38 dB/dB | 40.7 dB | not measured | R1 |
+| tt | -45 and -40 dBm | 0.945 dB/dB | 2.39 dB/dB | 25.5 dB | not measured | R1 |
 
-Pending, row iip3 (signoff/pending): the stretch row iip3 (which gates nothing, so it stands under a key of the project's own) is unmet: between -45 and -40 dBm a tone the fundamental rises 0.945 dB/dB and IM3 2.38 dB/dB (-83.50 to -71.61 dBm into 5 kohm, 40.7 dB above the transient's floor), so the pair of levels is not in the linear region and the bench gives no IIP3; the intercept read at one level is -24.1 dBm at -45 dBm and -22.7 dBm at -40 dBm (two_tone at tt in the clean-clone CI run of commit 4ac654f, at the calibrated code 13), against at least -20 dBm; three attempts recorded in the note on the two-tone levels
+Pending, row iip3 (signoff/pending): the stretch row iip3 (which gates nothing, so it stands under a key of the project's own) is unmet: with tones at 2.39 and 2.41 GHz, between -45 and -40 dBm a tone the fundamental rises 0.945 dB/dB and IM3 2.39 dB/dB (-83.90 to -71.95 dBm into 5 kohm, 25.5 dB above the empty bins), so the pair of levels is not in the linear region and the bench gives no IIP3; the intercept read at one level is -23.9 dBm at -45 dBm and -22.5 dBm at -40 dBm (two_tone at tt in the clean-clone CI run of commit 6ee2143, at the calibrated code 13), against at least -20 dBm; three attempts recorded in the note on the two-tone levels; with the steps of the windows held below 9 ps the IM3 figures of the former 10 MHz spacing moved by up to 2.1 dB (IM3 slope 2.69 dB/dB), so they are not converged at the step control of CI (same note, section Numerical convergence of the windows)
 
-Pending, row gain_2g3 (signoff/pending): the stretch row gain_2g3 (which gates nothing) is met at four corners, 13.11 to 15.87 dB, and not measured at ss_hot, where the calibration at band 6 was judged not valid against a misread differential zero (damping_mode_leak below; clean-clone CI run of commit 4ac654f); it was met at every corner in the CI run of commit e4e6d33, before the split tail
+Pending, row gain_2g3 (signoff/pending): the stretch row gain_2g3 (which gates nothing) is met at four corners, 13.11 to 15.87 dB, and not measured at ss_hot, where the calibration at band 6 was judged not valid against a misread differential zero (damping_mode_leak below; clean-clone CI runs of commits 4ac654f and 6ee2143); it was met at every corner in the CI run of commit e4e6d33, before the split tail
 
 ## Model
 
@@ -308,9 +308,9 @@ the run is named in the note on the model):
 
 | Run | Command | Commit | Written |
 |---|---|---|---|
-| R1 | `signoff run signoff/qtank.toml` | 4ac654f | 2026-12-25 11:15 UTC |
-| R2 | `signoff run signoff/qtank_input_pair.toml` | 4ac654f | 2026-12-25 11:18 UTC |
-| R3 | `signoff run signoff/qtank_gm_pair.toml` | 4ac654f | 2026-12-25 11:18 UTC |
+| R1 | `signoff run signoff/qtank.toml` | 6ee2143 | 2026-12-25 16:22 UTC |
+| R2 | `signoff run signoff/qtank_input_pair.toml` | 6ee2143 | 2026-12-25 16:22 UTC |
+| R3 | `signoff run signoff/qtank_gm_pair.toml` | 6ee2143 | 2026-12-25 16:22 UTC |
 | R4 | `signoff sim signoff/qtank.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/model-corners` | 4ac654f | 2026-12-25 11:31 UTC |
 | R5 | `signoff sim signoff/qtank.toml calibrated --corner tt --samples 20 --out build/mismatch` | 4ac654f | 2026-12-25 11:37 UTC |
 | R6 | `signoff sim bench/records.toml drift --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/drift` | 4ac654f | 2026-12-25 12:03 UTC |
