@@ -44,7 +44,9 @@ earlier did the same work but for the two-tone windows, with the same
 iteration counts bench for bench, and summed 8,484 s against a reference of
 181.9 s, 46.6 units. Its band_edges transients took 1,659 s against 1,228 s
 here for the same 1,150,672 iterations. A single run's count is therefore
-good to about 15%.
+good to about 15%. Counted in the run's own calibrated transient at tt, the
+two runs give 43.6 units (180.8 s) and 45.7 units (185.8 s), which scatter
+less.
 
 Attempts
 --------

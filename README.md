@@ -138,7 +138,9 @@ e4e6d33). Every bench run is within 2 units and every fault within 1. The
 spec check is above its bar of 40 units by 0.4 (signoff/pending,
 ci_time_units). The same work counted 46.6 units in the clean-clone run of
 commit c093640 an hour earlier, against a reference of 181.9 s, because the
-host's speed inside a run scatters by about 15%. The 37 calibrated-type
+host's speed inside a run scatters by about 15%. In units of each run's own
+tt calibrated transient the spec check is 43.6 (6ee2143, 180.8 s) and 45.7
+(c093640, 185.8 s). The 37 calibrated-type
 transients hold 32.3 units of the count (note: CI time budget, with the
 attempts and the levers).
 
