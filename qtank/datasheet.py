@@ -807,7 +807,7 @@ def stretch_section(sources):
              "The two-tone bench",
              "calibrates, then applies tones at 2.39 and 2.41 GHz at two levels, and gives IIP3 only when",
              "the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand 20 dB above",
-             "the empty bins between them; otherwise it prints its slopes and no IIP3.", ""]
+             "the empty bins beside them; otherwise it prints its slopes and no IIP3.", ""]
     for bench, figures_wanted in STRETCH_FIGURES.items():
         # every run of the bench is listed, so that a second run at other tone levels stands beside the first
         rows = []

@@ -259,7 +259,7 @@ nearest 2.3 GHz and reads the gain there, then does the same at 2.5 GHz (at leas
 The two-tone bench
 calibrates, then applies tones at 2.39 and 2.41 GHz at two levels, and gives IIP3 only when
 the fundamental's slope is near 1, the IM3 slope near 3 and the IM3 products stand 20 dB above
-the empty bins between them; otherwise it prints its slopes and no IIP3.
+the empty bins beside them; otherwise it prints its slopes and no IIP3.
 
 | Corner | Gain at 2.3 GHz | Gain at 2.5 GHz | Run |
 |---|---|---|---|
