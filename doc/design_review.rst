@@ -354,10 +354,9 @@ to 16 and the tanks' loading by the gain stages were worked and held.
        where the search decides, section Margin). The plan's 3 codes of
        damping become 2.
      - Rows ringdown, ringdown_mismatch and the idle check of cal_valid.
-       The drift record gives the figure (``make drift`` on commit
-       e4e6d33, in the datasheet): the first mode loses its damping after
-       a fall of 42.9 K at ss_hot, so the IP must be calibrated again
-       before the temperature falls 43 K.
+       The drift record (``make drift``) gives the fall at the code that
+       AC predicts at each corner; the datasheet (section Temperature
+       drift after calibration) says when the IP must be calibrated again.
    * - V4
      - At ss_hot the trial 0.01 code below the zero rang at 17.7 mV at the
        strobe against a trip of 17.34 mV. A seed that raised the trip by

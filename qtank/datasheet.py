@@ -626,13 +626,17 @@ PORTS = [
 ]
 
 CONDITIONS = [
-    ("Supply (vdd)", "1.08 to 1.32 V"),
+    ("Supply (vdd)", "1.08 to 1.32 V. The code keeps the tanks damped only near the supply at which it was found: "
+                     "a later rise of the supply can make them oscillate and a fall lowers the gain, so the supply "
+                     "must stay at its calibration level, apart from its ripple, or the IP must be calibrated again"),
     ("Supply source in the testbenches", "0.5 ohm and 1 nH, with 4 mA logic current pulses (1 ns, every 20 ns) at the pin"),
     ("Temperature", "-20 to 85 C"),
     ("Reference current (iref)", "50 uA, with 1 Mohm and 1 pF in parallel in the testbenches"),
     ("Calibration clock (clk)", "20 MHz"),
     ("Start", "at least 500 ns after vdd and iref are valid"),
     ("RF source", "100 ohm differential (two 50 ohm halves)"),
+    ("RF input until done", "at most -30 dBm available from the source, the level of the calibrated bench, "
+                            "because a stronger input can end the search on a low code"),
     ("RF load", "100 fF from each output to vss and 5 kohm between outp and outn"),
     ("Digital pins", "driven through 200 ohm with 0.3 ns edges, outputs loaded with 10 fF"),
     ("Band code", "chosen at each corner for the gain peak nearest 2.4 GHz"),
@@ -710,15 +714,17 @@ def drift_section(sources):
         "temperature of every device, the coils' resistance with it, in AC. The code is the AC prediction of the",
         "calibrated code (the lower zero-damping code less the margin, as the dac bench finds it), which",
         "calibration matches within one code by the validity rule. The rise and fall are the temperature",
-        "changes at which the first mode, common or differential, reaches zero damping at that code, so",
-        "the IP must be calibrated again before the temperature moves that far. A change marked \"more than\"",
-        "was not reached within -40 to 125 C. The lowest gain is that at the fixed code between -20 and 85 C.",
+        "changes at which the first mode, common or differential, reaches zero damping at that code. A",
+        "change marked \"more than\" was not reached within -40 to 125 C. The lowest gain is that at the",
+        "fixed code between -20 and 85 C.",
         f"The drift bench simulates the {bench_view(sources.records, 'drift')} view.",
         "",
     ]
-    rows, limits = [], []
+    rows, limits, record_codes = [], [], {}
     for where, (run, folder) in bench_folders(sources.drift, "drift").items():
         figures = read_figures(folder / "command.log")
+        if "code" in figures:
+            record_codes[where] = figures["code"]
         corner = sources.config.corners.get(where, {})
         cells = [where, f"{number(corner.get('temp'))} C" if corner else "", number(figures.get("band")),
                  number(figures.get("code"))]
@@ -737,10 +743,60 @@ def drift_section(sources):
     found = [(change, name, where) for where, change, name in limits if change is not None]
     if found:
         change, name, where = min(found)
-        lines += [f"The smallest change that undamps a mode is a {name} of {change:.1f} K ({where}): recalibrate",
-                  f"before the temperature has {'risen' if name == 'rise' else 'fallen'} {change:.0f} K from that of the "
-                  "last calibration.", ""]
+        lines += [f"At the codes of this record the smallest change that undamps a mode is a {name} of "
+                  f"{change:.1f} K", f"({where}, code {number(record_codes[where])})."]
+    lines += bound_sentences(sources, record_codes, found)
+    lines += ["With the code held the gain also falls as the die warms (the lowest gain column), so the gain",
+              "row holds at the temperature of calibration, and a rise calls for a new calibration as well.", ""]
     return lines
+
+
+def codes_above_the_record(sources, record_codes):
+    """Codes that calibration ended on in the named runs above the drift record's code at the
+    same corner, as {corner: {code: [run labels]}}, whether any calibrated run was read, and the
+    calibrated runs that printed no code."""
+    above, read, silent = {}, False, []
+    for run in [*sources.runs, *([sources.mismatch] if sources.mismatch else [])]:
+        for where, (_, folder) in bench_folders([run], "calibrated").items():
+            figures = read_figures(folder / "command.log")
+            if "code" not in figures:
+                silent.append(f"{where} ({run.label})")
+                continue
+            read = True
+            corner = where.partition(" sample ")[0]
+            if corner in record_codes and figures["code"] > record_codes[corner]:
+                labels = above.setdefault(corner, {}).setdefault(figures["code"], [])
+                if run.label not in labels:
+                    labels.append(run.label)
+    return above, read, silent
+
+
+def bound_sentences(sources, record_codes, found):
+    """Whether the record's smallest fall or rise bounds every calibration that the named runs made:
+    a code above the record's cancels more of the loss and loses its damping after a smaller fall."""
+    above, read, silent = codes_above_the_record(sources, record_codes)
+    if not read:
+        return ["No calibrated run was read, so the record bounds no change for the codes that calibration",
+                "ends on."]
+    if silent and not above:
+        return [f"The calibrated runs {', '.join(silent)} printed no code, so the record bounds no change",
+                "for every calibration."]
+    if not above:
+        if not found:
+            return []
+        change, name, where = min(found)
+        return ["No named run ended calibration above the record's code, so the tanks stay damped until the",
+                f"temperature has {'risen' if name == 'rise' else 'fallen'} {change:.0f} K from that of the last "
+                "calibration."]
+    parts = []
+    for corner in sorted(above, key=where_order):
+        for code, labels in sorted(above[corner].items()):
+            parts.append(f"code {number(code)} at {corner} ({', '.join(labels)})")
+    listed = parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
+    return ["Calibration in the named runs also ended above the record's code:", f"{listed}.",
+            "A higher code cancels more of the loss and loses its damping after a smaller fall, which this",
+            "record does not give, so the record sets no fall within which every calibrated code stays damped,",
+            "and a fall calls for a new calibration."]
 
 
 MODEL_FIGURES = [("band", "Band", ""), ("code", "Code", ""), ("model_peak_gain_db", "Model peak gain", "dB"),

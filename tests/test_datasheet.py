@@ -134,8 +134,44 @@ def test_drift_table_and_the_smallest_change_that_undamps_a_mode(tmp_path):
     text = "\n".join(datasheet.drift_section(sources))
     assert "| tt |" in text and "| more than 95 K | 45.6 K | 11.36 dB | R1 |" in text
     assert "| ss_hot |" in text and "| more than 40 K | 42.9 K | 14.16 dB | R1 |" in text
-    assert "a fall of 42.9 K (ss_hot)" in text
-    assert "has fallen 43 K" in text
+    assert "a fall of 42.9 K\n(ss_hot, code 21)." in text
+    assert "No calibrated run was read" in text and "has fallen" not in text
+    assert "the gain\nrow holds at the temperature of calibration" in text
+
+
+def drift_text_with_calibrations(tmp_path, codes):
+    """Drift section of the written drift case beside a calibrated run that ended on the given codes."""
+    for where, code in codes.items():
+        folder = tmp_path / "cal" / "spec" / "calibrated" / where
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("valid = 1\n" + ("" if code is None else f"code = {code}\n"))
+    config = datasheet.load_config(CASES / "config.toml")
+    drift = datasheet.load_run("R1", CASES / "drift", "config.toml")
+    runs = [datasheet.Run("R2", tmp_path / "cal", "", "", "")]
+    sources = datasheet.Sources(config, runs, [], {}, drift=[drift], records=config, figures=tmp_path)
+    return "\n".join(datasheet.drift_section(sources))
+
+
+def test_a_calibration_above_the_record_code_withdraws_the_bound(tmp_path):
+    """Written case: the drift record holds code 21 at ss_hot and a sample there calibrated to 22."""
+    text = drift_text_with_calibrations(tmp_path, {"tt": 13, "ss_hot": 21, "ss_hot_sample_1": 22})
+    assert "code 22 at ss_hot (R2)." in text and "code 13 at tt" not in text
+    assert "sets no fall within which every calibrated code stays damped" in text
+    assert "has fallen" not in text
+
+
+def test_calibrations_at_the_record_codes_keep_the_bound(tmp_path):
+    """Written case: every calibration ended at or below the record's code at its corner."""
+    text = drift_text_with_calibrations(tmp_path, {"tt": 12, "tt_sample_1": 13, "ss_hot": 21})
+    assert "the tanks stay damped until the\ntemperature has fallen 43 K" in text
+    assert "also ended above" not in text
+
+
+def test_a_calibration_that_printed_no_code_gives_no_bound(tmp_path):
+    """Written case: one calibrated run at ss_hot printed no code."""
+    text = drift_text_with_calibrations(tmp_path, {"tt": 13, "ss_hot": None})
+    assert "The calibrated runs ss_hot (R2) printed no code" in text
+    assert "has fallen" not in text
 
 
 def test_mismatch_plot_lists_an_invalid_sample_apart(tmp_path):

@@ -80,9 +80,22 @@ the 100 ohm source.
 - The detector and comparator trip at 10.83 to 16.15 mV of tank swing over
   the corners and at 0.63 to 1.42 times the nominal 12.5 mV over 30 fixed
   seeds at tt.
-- The drift record on commit 4ac654f: at the calibrated code the first
-  mode loses its damping after a fall of 42.5 K (ss_hot), so the IP must be
-  calibrated again before the temperature falls 43 K.
+- The drift record on commit 4ac654f, at the code that AC predicts at each
+  corner: the first mode loses its damping after a fall of 42.5 K at ss_hot
+  (code 21), the smallest change found. Calibration at ss_hot also ends on
+  code 22 (samples 1 and 2 of the run above), which loses its damping after
+  a smaller fall, and at three other corners one code above the record's
+  (datasheet, section Temperature drift after calibration), so the record
+  sets no fall within which the code stays damped, and a fall calls for a
+  new calibration. With the code held the gain also falls as the die warms:
+  at the record's codes its lowest over -20 to 85 C is 9.26 dB after
+  calibration at ff_cold, 9.79 dB at ss_cold and 11.46 dB at tt, so the gain
+  row holds at the temperature of calibration and a rise calls for a new
+  calibration as well. The record moves temperature alone, but the code also
+  keeps the tanks damped only near the supply at which it was found: a later
+  rise of the supply can make them oscillate and a fall lowers the gain, so
+  the supply must stay at its calibration level, apart from its ripple, or
+  the IP must be calibrated again.
 - The logic through the kit's OpenROAD flow: no routing violations, setup
   slack 9.641 and 9.854 ns and hold slack 0.438 and 0.154 ns at the slow
   and fast corners with a 5% derate, and the self-checking bench passes on
@@ -152,7 +165,7 @@ Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| inp, inn | in | RF from a 100 ohm differential source at 0 V dc or through coupling capacitors; AC-coupled on chip, held at vss dc through 20 kohm, and shorted together by an on-chip switch until done |
+| inp, inn | in | RF from a 100 ohm differential source at 0 V dc or through coupling capacitors; AC-coupled on chip, held at vss dc through 20 kohm, and shorted together by an on-chip switch until done. Until done rises the input must stay at or below -30 dBm available, the level of the calibrated bench, because a stronger input can end the search on a low code |
 | outp, outn | out | RF into the next stage, DC at vdd |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | in | 50 uA reference current into the IP |

@@ -52,13 +52,14 @@ clocks of 20 MHz. The code is then held until start falls.
 
 | Parameter | Value |
 |---|---|
-| Supply (vdd) | 1.08 to 1.32 V |
+| Supply (vdd) | 1.08 to 1.32 V. The code keeps the tanks damped only near the supply at which it was found: a later rise of the supply can make them oscillate and a fall lowers the gain, so the supply must stay at its calibration level, apart from its ripple, or the IP must be calibrated again |
 | Supply source in the testbenches | 0.5 ohm and 1 nH, with 4 mA logic current pulses (1 ns, every 20 ns) at the pin |
 | Temperature | -20 to 85 C |
 | Reference current (iref) | 50 uA, with 1 Mohm and 1 pF in parallel in the testbenches |
 | Calibration clock (clk) | 20 MHz |
 | Start | at least 500 ns after vdd and iref are valid |
 | RF source | 100 ohm differential (two 50 ohm halves) |
+| RF input until done | at most -30 dBm available from the source, the level of the calibrated bench, because a stronger input can end the search on a low code |
 | RF load | 100 fF from each output to vss and 5 kohm between outp and outn |
 | Digital pins | driven through 200 ohm with 0.3 ns edges, outputs loaded with 10 fF |
 | Band code | chosen at each corner for the gain peak nearest 2.4 GHz |
@@ -225,9 +226,9 @@ The drift record holds the band and the gain code fixed at each corner and chang
 temperature of every device, the coils' resistance with it, in AC. The code is the AC prediction of the
 calibrated code (the lower zero-damping code less the margin, as the dac bench finds it), which
 calibration matches within one code by the validity rule. The rise and fall are the temperature
-changes at which the first mode, common or differential, reaches zero damping at that code, so
-the IP must be calibrated again before the temperature moves that far. A change marked "more than"
-was not reached within -40 to 125 C. The lowest gain is that at the fixed code between -20 and 85 C.
+changes at which the first mode, common or differential, reaches zero damping at that code. A
+change marked "more than" was not reached within -40 to 125 C. The lowest gain is that at the
+fixed code between -20 and 85 C.
 The drift bench simulates the extracted core view.
 
 | Corner | Calibrated at | Band | Code | Rise | Fall | Lowest gain | Run |
@@ -238,8 +239,15 @@ The drift bench simulates the extracted core view.
 | ff_cold | -20 C | 5 | 8 | more than 145 K | more than 20 K | 9.26 dB | R6 |
 | ff_hot | 85 C | 5 | 12 | more than 40 K | 59.4 K | 13.24 dB | R6 |
 
-The smallest change that undamps a mode is a fall of 42.5 K (ss_hot): recalibrate
-before the temperature has fallen 43 K from that of the last calibration.
+At the codes of this record the smallest change that undamps a mode is a fall of 42.5 K
+(ss_hot, code 21).
+Calibration in the named runs also ended above the record's code:
+code 14 at tt (R5), code 15 at ss_cold (R1), code 22 at ss_hot (R1) and code 13 at ff_hot (R1).
+A higher code cancels more of the loss and loses its damping after a smaller fall, which this
+record does not give, so the record sets no fall within which every calibrated code stays damped,
+and a fall calls for a new calibration.
+With the code held the gain also falls as the die warms (the lowest gain column), so the gain
+row holds at the temperature of calibration, and a rise calls for a new calibration as well.
 
 ## Layout
 
