@@ -741,11 +741,12 @@ def drift_section(sources):
     lines += table(["Corner", "Calibrated at", "Band", "Code", "Rise", "Fall", "Lowest gain", "Run"], rows)
     lines.append("")
     found = [(change, name, where) for where, change, name in limits if change is not None]
-    if found:
-        change, name, where = min(found)
+    smallest = min(found) if found else None
+    if smallest:
+        change, name, where = smallest
         lines += [f"At the codes of this record the smallest change that undamps a mode is a {name} of "
                   f"{change:.1f} K", f"({where}, code {number(record_codes[where])})."]
-    lines += bound_sentences(sources, record_codes, found)
+    lines += bound_sentences(sources, record_codes, smallest)
     lines += ["With the code held the gain also falls as the die warms (the lowest gain column), so the gain",
               "row holds at the temperature of calibration, and a rise calls for a new calibration as well.", ""]
     return lines
@@ -771,9 +772,10 @@ def codes_above_the_record(sources, record_codes):
     return above, read, silent
 
 
-def bound_sentences(sources, record_codes, found):
-    """Whether the record's smallest fall or rise bounds every calibration that the named runs made:
-    a code above the record's cancels more of the loss and loses its damping after a smaller fall."""
+def bound_sentences(sources, record_codes, smallest):
+    """Whether the record's smallest fall or rise, (change, name, corner) or None, bounds every
+    calibration that the named runs made: a code above the record's cancels more of the loss and
+    loses its damping after a smaller fall."""
     above, read, silent = codes_above_the_record(sources, record_codes)
     if not read:
         return ["No calibrated run was read, so the record bounds no change for the codes that calibration",
@@ -782,9 +784,9 @@ def bound_sentences(sources, record_codes, found):
         return [f"The calibrated runs {', '.join(silent)} printed no code, so the record bounds no change",
                 "for every calibration."]
     if not above:
-        if not found:
+        if smallest is None:
             return []
-        change, name, where = min(found)
+        change, name, _ = smallest
         return ["No named run ended calibration above the record's code, so the tanks stay damped until the",
                 f"temperature has {'risen' if name == 'rise' else 'fallen'} {change:.0f} K from that of the last "
                 "calibration."]
